@@ -1,0 +1,62 @@
+# Kadelo: `make` builds every view of every cell, `make test` runs the tests and signoff.
+
+PYTHON ?= python3.11
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+PY := $(VENV)/bin/python
+HDL21_PY := $(HDL21_VENV)/bin/python
+
+CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/netlist.py))))
+CDL := $(CELLS:%=build/cdl/%.cdl)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/kadelo_site.lef
+
+GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
+
+.PHONY: all cdl gds lef views test unit signoff probe clean
+.DELETE_ON_ERROR:
+
+all: cdl gds lef
+
+cdl: $(CDL)
+gds: $(GDS)
+lef: $(LEF)
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(HDL21_VENV)/.installed: requirements-hdl21.txt
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+build/cdl/%.cdl: cells/%/netlist.py kadelo/netlist.py kadelo/devices.py $(HDL21_VENV)/.installed
+	$(HDL21_PY) -m kadelo.netlist $* $@
+
+build/gds/%.gds: build/cdl/%.cdl cells/%/stick.yaml $(GENERATOR) $(VENV)/.installed
+	$(PY) -m kadelo.layout $* build/cdl/$*.cdl $@
+
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl kadelo/lef.py $(VENV)/.installed
+	$(PY) -m kadelo.lef $* $@ --gds build/gds/$*.gds --cdl build/cdl/$*.cdl
+
+build/lef/kadelo_site.lef: kadelo/lef.py kadelo/template.py $(VENV)/.installed
+	$(PY) -m kadelo.lef site $@
+
+# copy the built views over the committed ones, for a commit
+views: all
+	mkdir -p views/cdl views/lef
+	cp $(CDL) views/cdl/
+	cp $(LEF) views/lef/
+
+test: unit signoff
+
+unit: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/kadelo.toml
+
+clean:
+	rm -rf build

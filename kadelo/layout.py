@@ -1,0 +1,306 @@
+"""Layout generator: draws a cell from its stick and CDL with klayout.db and writes build/gds/CELL.gds."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from kadelo import BuildError, cdl, stick as sticks
+from kadelo import template as t
+from kadelo.template import nm
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "prBoundary": (189, 4),
+}
+ROW_SIDE = {"n": "top", "p": "bottom"}     # each device row is aligned to its gate pads
+PADS = {"n": t.NMOS_GATE_PADS, "p": t.PMOS_GATE_PADS}
+RAIL_OF_ROW = {"n": "VSS", "p": "VDD"}
+
+
+def grid(value, down=True):
+    steps = value / t.GRID
+    steps = math.floor(steps + 1e-6) if down else math.ceil(steps - 1e-6)
+    return round(steps * t.GRID, 3)
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
+
+
+def contact_stack(low, high):
+    """Contact bottoms filling [low, high] at the least pitch, centred on the grid."""
+    pitch = t.CONT + t.CONT_SPACE
+    if high - low < t.CONT - 1e-9:
+        return []
+    count = int(math.floor((high - low - t.CONT) / pitch + 1e-6)) + 1
+    start = grid(low + (high - low - t.CONT - (count - 1) * pitch) / 2)
+    return [round(start + index * pitch, 3) for index in range(count)]
+
+
+class Drawing:
+    """One cell under construction, with Metal1 kept per net."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.regions = {layer: db.Region() for layer in LAYERS}
+        self.metal = {}
+        self.labels = []
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.regions[layer].insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, net, x1, y1, x2, y2):
+        self.metal.setdefault(net, db.Region()).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def contact(self, x, y):
+        """A contact with its lower left corner at x, y."""
+        self.add("Cont", x, y, x + t.CONT, y + t.CONT)
+
+    def finish(self, ports):
+        for net, region in self.metal.items():
+            self.regions["Metal1"] += region
+            if net in ports:
+                self.regions["Metal1.pin"] += region
+        for layer, region in self.regions.items():
+            index = self.layout.layer(*LAYERS[layer])
+            self.cell.shapes(index).insert(region.merged())
+        text_layer = self.layout.layer(*LAYERS["Metal1.text"])
+        for net, x, y in self.labels:
+            self.cell.shapes(text_layer).insert(db.Text(net, db.Trans(db.Vector(nm(x), nm(y)))))
+
+
+def draw_rings(drawing, stick):
+    width = stick.width
+    posts = [post * t.SITE_WIDTH for post in stick.posts]
+    half = t.POST_WIDTH / 2
+    bottom, middle_p, middle_n, top = t.PTAP_BOTTOM_BAR, t.PTAP_MIDDLE_BAR, t.NTAP_MIDDLE_BAR, t.NTAP_TOP_BAR
+
+    # ties: rings, or solid in a one-site cell
+    ptap, ntap = db.Region(), db.Region()
+    if stick.sites == 1:
+        ptap.insert(box(-half, bottom[0], width + half, middle_p[1]))
+        ntap.insert(box(-half, middle_n[0], width + half, top[1]))
+    else:
+        for low, high in (bottom, middle_p):
+            ptap.insert(box(-half, low, width + half, high))
+        for low, high in (middle_n, top):
+            ntap.insert(box(-half, low, width + half, high))
+        for x in posts:
+            ptap.insert(box(x - half, bottom[0], x + half, middle_p[1]))
+            ntap.insert(box(x - half, middle_n[0], x + half, top[1]))
+    drawing.regions["Activ"] += ptap + ntap
+    drawing.regions["pSD"] += ptap.sized(nm(t.PTAP_PSD_ENCLOSURE))
+    drawing.add("NWell", -half - t.NWELL_TIE_ENCLOSURE, t.NWELL_BOTTOM, width + half + t.NWELL_TIE_ENCLOSURE, t.NWELL_TOP)
+
+    # rails, with the outer bars contacted under them at every site centre
+    drawing.wire("VSS", 0, -t.RAIL_WIDTH / 2, width, t.RAIL_WIDTH / 2)
+    drawing.wire("VDD", 0, t.HEIGHT - t.RAIL_WIDTH / 2, width, t.HEIGHT + t.RAIL_WIDTH / 2)
+    centres = [t.M2_OFFSET + site * t.SITE_WIDTH for site in range(stick.sites)]
+    for x in centres:
+        drawing.contact(x - t.CONT / 2, (bottom[0] + bottom[1] - t.CONT) / 2)
+        drawing.contact(x - t.CONT / 2, (top[0] + top[1] - t.CONT) / 2)
+
+    # posts: contacts from the middle bar outwards, and a strap to the rail
+    clear = t.CONT_SPACE + t.CONT / 2
+    ptap_top = (middle_p[0] + middle_p[1] - t.CONT) / 2
+    ntap_bottom = (middle_n[0] + middle_n[1] - t.CONT) / 2
+    pitch = t.CONT + t.CONT_SPACE
+    ptap_rows = [ptap_top - index * pitch for index in range(20) if ptap_top - index * pitch >= (bottom[0] + bottom[1]) / 2 + clear - 1e-9]
+    ntap_rows = [ntap_bottom + index * pitch for index in range(20)
+                 if ntap_bottom + index * pitch + t.CONT <= (top[0] + top[1]) / 2 - clear + 1e-9]
+    for x in posts:
+        for y in ptap_rows + ntap_rows:
+            drawing.contact(x - t.CONT / 2, y)
+        drawing.wire("VSS", x - t.M1_WIDTH / 2, 0, x + t.M1_WIDTH / 2, ptap_top + t.CONT + t.M1_ENDCAP)
+        drawing.wire("VDD", x - t.M1_WIDTH / 2, ntap_bottom - t.M1_ENDCAP, x + t.M1_WIDTH / 2, t.HEIGHT)
+    drawing.add("prBoundary", 0, 0, width, t.HEIGHT)
+    drawing.labels += [("VSS", width / 2, 0), ("VDD", width / 2, t.HEIGHT)]
+
+
+def place_columns(stick):
+    """Centre x of every column, from the left Activ edge at the stick's origin."""
+    lefts, rights = [], []
+    for index in range(stick.columns):
+        kind = stick.kind(index)
+        left = right = 0.0
+        for row in stick.rows.values():
+            if index >= len(row) or row[index].kind != kind:
+                continue
+            column = row[index]
+            before = row[index - 1].kind if index > 0 else "break"
+            after = row[index + 1].kind if index + 1 < len(row) else "break"
+            if kind == "gate":
+                left = right = t.GATE_LENGTH / 2
+            elif kind == "break":
+                left = right = t.ACTIV_SPACE / 2
+            elif column.contacted:
+                left = max(left, t.CONT / 2 + (t.CONT_TO_GATE if before == "gate" else t.CONT_IN_ACTIV))
+                right = max(right, t.CONT / 2 + (t.CONT_TO_GATE if after == "gate" else t.CONT_IN_ACTIV))
+            else:
+                left, right = max(left, t.POLY_SPACE / 2), max(right, t.POLY_SPACE / 2)
+            # a gate pad over this column keeps POLY_SPACE from the gate on its far side
+            pad = t.CONT / 2 + t.CONT_IN_POLY
+            if index + 1 < len(row) and row[index + 1].kind == "gate" and row[index + 1].pad == "<" and before == "gate":
+                left = max(left, pad + t.POLY_SPACE)
+            if index > 0 and row[index - 1].kind == "gate" and row[index - 1].pad == ">" and after == "gate":
+                right = max(right, pad + t.POLY_SPACE)
+        lefts.append(left)
+        rights.append(right)
+    centres, x = [], stick.origin
+    for left, right in zip(lefts, rights):
+        centres.append(round(x + left, 3))
+        x += left + right
+    return centres
+
+
+def device_span(stick, name, width):
+    """The Activ y range of a device of this width in row name."""
+    low, high = sticks.ROWS[name]
+    return (round(high - width, 3), high) if ROW_SIDE[name] == "top" else (low, round(low + width, 3))
+
+
+def draw_devices(drawing, stick, netlist):
+    centres = place_columns(stick)
+    posts = [post * t.SITE_WIDTH for post in stick.posts]
+    pads = {}            # gate net: [(x, contact bottom, row)]
+    diffusion = {}       # (row, column): (low, high, net)
+    hosts = {}           # (row, column) under a gate pad
+    for name, row in stick.rows.items():
+        pad_low, pad_high = PADS[name]
+        contact_y = (pad_low + pad_high - t.CONT) / 2
+        for index, column in enumerate(row):
+            if column.kind != "gate":
+                continue
+            device = netlist.devices[column.device]
+            low, high = device_span(stick, name, device.width)
+            x = centres[index]
+            left, right = centres[index - 1], centres[index + 1]
+            outer_left = left - (t.CONT / 2 + t.CONT_IN_ACTIV if row[index - 1].contacted else t.POLY_SPACE / 2)
+            outer_right = right + (t.CONT / 2 + t.CONT_IN_ACTIV if row[index + 1].contacted else t.POLY_SPACE / 2)
+            drawing.add("Activ", outer_left, low, outer_right, high)
+            for post in posts:
+                if outer_left - t.ACTIV_SPACE < post + t.POST_WIDTH / 2 - 1e-9 and outer_right + t.ACTIV_SPACE > post - t.POST_WIDTH / 2 + 1e-9:
+                    raise BuildError(f"{stick.cell}: device {device.name} comes within {t.ACTIV_SPACE} um of the post "
+                                     f"at {post:.2f} um; move the origin or widen the cell")
+            for side in (index - 1, index + 1):
+                span = diffusion.get((name, side), (low, high, row[side].net))
+                diffusion[(name, side)] = (min(span[0], low), max(span[1], high), row[side].net)
+
+            # gate, with its pad over the neighbouring diffusion
+            half = device.length / 2
+            if name == "n":
+                drawing.add("GatPoly", x - half, low - t.POLY_ENDCAP, x + half, pad_high)
+            else:
+                drawing.add("GatPoly", x - half, pad_low, x + half, high + t.POLY_ENDCAP)
+            host = index - 1 if column.pad == "<" else index + 1
+            reach = t.CONT / 2 + t.CONT_IN_POLY
+            drawing.add("GatPoly", min(centres[host] - reach, x - half), pad_low, max(centres[host] + reach, x + half), pad_high)
+            drawing.contact(centres[host] - t.CONT / 2, contact_y)
+            pads.setdefault(column.net, []).append((centres[host], contact_y, name))
+            hosts[(name, host)] = column.net
+
+    # pSD over every ring hole that holds a PMOS device
+    if "p" in stick.rows:
+        for left, right in zip(posts, posts[1:]):
+            inside = [centres[index] for index, column in enumerate(stick.rows["p"]) if column.kind == "gate" and left < centres[index] < right]
+            if inside:
+                drawing.add("pSD", left + t.PMOS_PSD_INSET, t.PMOS_PSD[0], right - t.PMOS_PSD_INSET, t.PMOS_PSD[1])
+    return centres, pads, diffusion, hosts
+
+
+def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
+    straps = {}          # net: [(x1, y1, x2, y2)]
+    for (name, index), (low, high, net) in sorted(diffusion.items()):
+        column = stick.rows[name][index]
+        if not column.contacted:
+            continue
+        first, last = low + t.CONT_IN_ACTIV, high - t.CONT_IN_ACTIV
+        if (name, index) in hosts:
+            # keep this column's metal clear of the gate strap that ends over it
+            pad_low, pad_high = PADS[name]
+            contact_y = (pad_low + pad_high - t.CONT) / 2
+            if name == "n":
+                last = min(last, contact_y - 2 * t.M1_ENDCAP - t.M1_SPACE)
+            else:
+                first = max(first, contact_y + t.CONT + 2 * t.M1_ENDCAP + t.M1_SPACE)
+        rows = contact_stack(first, last)
+        if not rows:
+            raise BuildError(f"{stick.cell}: diffusion {net} in row {name} column {index} has no room for a contact")
+        x = centres[index] - t.CONT / 2
+        for y in rows:
+            drawing.contact(x, y)
+        y1, y2 = rows[0] - t.M1_ENDCAP, rows[-1] + t.CONT + t.M1_ENDCAP
+        if net == RAIL_OF_ROW[name]:
+            y1, y2 = (0, y2) if name == "n" else (y1, t.HEIGHT)
+        elif net in sticks.RAILS:
+            raise BuildError(f"{stick.cell}: {net} in row {name} has no rail beside it")
+        elif (name, index) in hosts:
+            raise BuildError(f"{stick.cell}: the gate pad of {hosts[(name, index)]} in row {name} stands over {net}, "
+                             f"whose strap would cross it; put the pad over a rail net")
+        straps.setdefault(net, []).append((x, y1, x + t.CONT, y2))
+
+    for net, places in pads.items():
+        for x, y, name in places:
+            y1, y2 = y - t.M1_ENDCAP, y + t.CONT + t.M1_ENDCAP
+            straps.setdefault(net, []).append((x - t.CONT / 2, y1, x + t.CONT / 2, y2))
+
+    for net, shapes in sorted(straps.items()):
+        if net in sticks.RAILS:
+            for shape in shapes:
+                drawing.wire(net, *shape)
+            continue
+        columns = {round(shape[0], 3) for shape in shapes}
+        if len(columns) > 1:
+            raise BuildError(f"{stick.cell}: net {net} stands in more than one column "
+                             f"({', '.join(f'{x + t.CONT / 2:.3f}' for x in sorted(columns))} um); the generator joins a net in one column only")
+        x1, x2 = min(shape[0] for shape in shapes), max(shape[2] for shape in shapes)
+        y1, y2 = min(shape[1] for shape in shapes), max(shape[3] for shape in shapes)
+        if net in netlist.ports:
+            # widen the strap over the nearest Metal2 track so that a Via1 fits
+            middle = (x1 + x2) / 2
+            track = t.M2_OFFSET + round((middle - t.M2_OFFSET) / t.M2_PITCH) * t.M2_PITCH
+            reach = t.VIA1 / 2 + t.VIA1_ENCLOSURE
+            x1, x2 = min(x1, round(track - reach, 3)), max(x2, round(track + reach, 3))
+            if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
+                raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
+            drawing.labels.append((net, track, grid((y1 + y2) / 2)))
+        drawing.wire(net, x1, y1, x2, y2)
+
+
+def generate(cell, cdl_path, folder=None):
+    wrong = t.problems()
+    if wrong:
+        raise BuildError(f"{cell}: template: {wrong[0]}")
+    netlist = cdl.read(cdl_path, cell)
+    stick = sticks.load(cell, netlist, **({"folder": folder} if folder else {}))
+    drawing = Drawing(cell)
+    draw_rings(drawing, stick)
+    if stick.columns:
+        draw_metal(drawing, stick, netlist, *draw_devices(drawing, stick, netlist))
+    drawing.finish(set(netlist.ports))
+    return drawing.layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw a cell from its stick and CDL")
+    parser.add_argument("cell")
+    parser.add_argument("cdl")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+    try:
+        layout = generate(args.cell, args.cdl)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,14 @@
+import hdl21 as h
+
+from kadelo.devices import nmos, pmos
+
+
+# NMOS bulk on its drain instead of VSS
+@h.module
+class NBULK:
+    A = h.Input()
+    Y = h.Output()
+    VDD, VSS = h.Inouts(2)
+
+    mn = nmos(0.74)(d=Y, g=A, s=VSS, b=Y)
+    mp = pmos(1.12)(d=Y, g=A, s=VDD, b=VDD)

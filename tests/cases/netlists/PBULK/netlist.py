@@ -1,0 +1,14 @@
+import hdl21 as h
+
+from kadelo.devices import nmos, pmos
+
+
+# PMOS bulk on VSS instead of VDD
+@h.module
+class PBULK:
+    A = h.Input()
+    Y = h.Output()
+    VDD, VSS = h.Inouts(2)
+
+    mn = nmos(0.74)(d=Y, g=A, s=VSS, b=VSS)
+    mp = pmos(1.12)(d=Y, g=A, s=VDD, b=VSS)

@@ -1,0 +1,3 @@
+sites: 4
+rows:
+  n: [VSS mn Y

@@ -1,0 +1,38 @@
+# Kadelo
+
+Kadelo is a guard-ringed standard cell library for the IHP SG13G2 130 nm process. It holds the cells for the CMOS edge of a space optical-link transmitter: a programmable delay cell (DLYP_X1) whose codes stay in order over temperature, pulse generators, a tapered inverter chain, a reset flop, ties, taps and fills. Every transistor sits inside a ptap or ntap ring, and the cells are characterised from -40 to 150 C.
+
+Each cell is generated from two sources in `cells/CELL/`: an Hdl21 netlist (`netlist.py`) and a stick description (`stick.yaml`). The row template, with every layout number, is `kadelo/template.py`, and doc/template.rst explains it.
+
+## Setting up
+
+The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, Netgen and ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` tool on the PATH. Two commands set up and check a fresh clone:
+
+    make          # builds every view of every cell into build/
+    make test     # unit tests, then signoff run signoff/kadelo.toml
+
+`make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every cell, step and fault not built yet.
+
+## Views
+
+| View | Made by | Built | Committed |
+| --- | --- | --- | --- |
+| CDL | `kadelo/netlist.py` from `cells/CELL/netlist.py` | `build/cdl/CELL.cdl` | `views/cdl/CELL.cdl` |
+| GDS | `kadelo/layout.py` from the stick and the CDL | `build/gds/CELL.gds` | no |
+| LEF | `kadelo/lef.py` from the GDS and the CDL | `build/lef/CELL.lef`, `build/lef/kadelo_site.lef` | `views/lef/` |
+
+Signoff judges the views in `build/`, and its `rebuilt` check holds the committed copies equal to them. After a change, `make views` copies the built views over the committed ones.
+
+Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a subcircuit with quoted values (`xmn ... sg13_lv_nmos w='0.74u'`), which the kit's KLayout LVS does not read as a device. `kadelo/netlist.py` therefore compiles the Hdl21 module with ihp-hdl21 and walks its instances itself. It writes one `M` line for each device with plain values (`Mmn Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u`), and a `*.PININFO` line with each port's direction. It refuses an NMOS whose bulk is not on VSS, a PMOS whose bulk is not on VDD, and any device that is not `sg13_lv_nmos` or `sg13_lv_pmos`.
+
+## Cells
+
+| Cell | Sites | Area (um2) | Function |
+| --- | --- | --- | --- |
+| INV_X1 | 4 | 10.48 | Y = !A |
+| TAP | 2 | 5.24 | rings and rails only, the library's tap |
+| FILL1 | 1 | 2.62 | solid ties and rails |
+
+The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`). The other cells of the plan stand in `signoff/pending` until they are drawn.

@@ -13,7 +13,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/kadelo_site.lef
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef views test unit signoff probe clean
+.PHONY: all cdl gds lef views test unit signoff probe pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef
@@ -44,16 +44,30 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl kadelo/lef.py $(VENV)/.installe
 build/lef/kadelo_site.lef: kadelo/lef.py kadelo/template.py $(VENV)/.installed
 	$(PY) -m kadelo.lef site $@
 
-# copy the built views over the committed ones, for a commit
-views: all
-	mkdir -p views/cdl views/lef
+doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
+	$(PY) -m kadelo.picture $* $< $@
+
+pictures: doc/pictures/INV_X1.png
+
+build/probe/template_probe.md: $(GENERATOR) kadelo/probe.py $(VENV)/.installed
+	$(PY) -m kadelo.probe
+
+probe: build/probe/template_probe.md
+
+# copy the built views and reports over the committed ones, for a commit
+views: all probe
+	mkdir -p views/cdl views/lef reports
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp build/probe/template_probe.md reports/
 
-test: unit signoff
+test: unit probe signoff
 
-unit: all
-	$(PY) -m pytest -q tests
+build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF)
+	$(PY) -m pytest -q -p no:cacheprovider tests
+	touch $@
+
+unit: build/unit.passed
 
 signoff: all
 	signoff run signoff/kadelo.toml

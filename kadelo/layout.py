@@ -16,8 +16,12 @@ LAYERS = {
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "prBoundary": (189, 4),
 }
 ROW_SIDE = {"n": "top", "p": "bottom"}     # each device row is aligned to its gate pads
-PADS = {"n": t.NMOS_GATE_PADS, "p": t.PMOS_GATE_PADS}
 RAIL_OF_ROW = {"n": "VSS", "p": "VDD"}
+
+
+def pad_band(name):
+    """The gate pad band of device row n or p."""
+    return {"n": t.NMOS_GATE_PADS, "p": t.PMOS_GATE_PADS}[name]
 
 
 def grid(value, down=True):
@@ -74,7 +78,9 @@ class Drawing:
             self.cell.shapes(text_layer).insert(db.Text(net, db.Trans(db.Vector(nm(x), nm(y)))))
 
 
-def draw_rings(drawing, stick):
+def draw_rings(drawing, stick, solid=None):
+    """Both rings, the rails and the post straps. One-site cells draw their ties solid."""
+    solid = stick.sites == 1 if solid is None else solid
     width = stick.width
     posts = [post * t.SITE_WIDTH for post in stick.posts]
     half = t.POST_WIDTH / 2
@@ -82,7 +88,7 @@ def draw_rings(drawing, stick):
 
     # ties: rings, or solid in a one-site cell
     ptap, ntap = db.Region(), db.Region()
-    if stick.sites == 1:
+    if solid:
         ptap.insert(box(-half, bottom[0], width + half, middle_p[1]))
         ntap.insert(box(-half, middle_n[0], width + half, top[1]))
     else:
@@ -160,7 +166,7 @@ def place_columns(stick):
 
 def device_span(stick, name, width):
     """The Activ y range of a device of this width in row name."""
-    low, high = sticks.ROWS[name]
+    low, high = sticks.row_span(name)
     return (round(high - width, 3), high) if ROW_SIDE[name] == "top" else (low, round(low + width, 3))
 
 
@@ -171,7 +177,7 @@ def draw_devices(drawing, stick, netlist):
     diffusion = {}       # (row, column): (low, high, net)
     hosts = {}           # (row, column) under a gate pad
     for name, row in stick.rows.items():
-        pad_low, pad_high = PADS[name]
+        pad_low, pad_high = pad_band(name)
         contact_y = (pad_low + pad_high - t.CONT) / 2
         for index, column in enumerate(row):
             if column.kind != "gate":
@@ -222,7 +228,7 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
         first, last = low + t.CONT_IN_ACTIV, high - t.CONT_IN_ACTIV
         if (name, index) in hosts:
             # keep this column's metal clear of the gate strap that ends over it
-            pad_low, pad_high = PADS[name]
+            pad_low, pad_high = pad_band(name)
             contact_y = (pad_low + pad_high - t.CONT) / 2
             if name == "n":
                 last = min(last, contact_y - 2 * t.M1_ENDCAP - t.M1_SPACE)

@@ -15,9 +15,13 @@ import yaml
 from kadelo import CELLS_DIR, BuildError, template
 from kadelo.cdl import Netlist
 
-ROWS = {"n": template.NMOS_ROW, "p": template.PMOS_ROW}
 RAILS = ("VDD", "VSS")
 KEYS = {"sites", "posts", "origin", "rows"}
+
+
+def row_span(name):
+    """The Activ y range of device row n or p."""
+    return {"n": template.NMOS_ROW, "p": template.PMOS_ROW}[name]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -78,7 +82,7 @@ def parse(cell, data, netlist):
         fail(cell, f"sites must be a whole number of one or more, not {sites!r}")
     posts = parse_posts(cell, data.get("posts"), sites)
     rows_data = data.get("rows") or {}
-    if not isinstance(rows_data, dict) or set(rows_data) - set(ROWS):
+    if not isinstance(rows_data, dict) or set(rows_data) - {"n", "p"}:
         fail(cell, "rows must be a mapping of n and p")
     rows = {}
     for name, text in rows_data.items():
@@ -165,7 +169,7 @@ def check_devices(stick, netlist):
             if sides != {device.drain, device.source}:
                 fail(stick.cell, f"device {column.device} has drain {device.drain} and source {device.source}, "
                                  f"but the stick puts {row[index - 1].net} and {row[index + 1].net} beside it")
-            low, high = ROWS[name]
+            low, high = row_span(name)
             if device.width > high - low + 1e-9:
                 fail(stick.cell, f"device {column.device} is {device.width} um wide, more than its row's {high - low:.2f} um")
             if device.width <= 0:

@@ -1,0 +1,197 @@
+The row template
+================
+
+Every Kadelo cell is drawn on one row template, and every number of it lives in
+``kadelo/template.py``. The generator, the LEF writer and the template probe
+read the numbers from there, so a change is made in one place.
+
+A cell is a whole number of ``KadeloSite`` sites, each 0.48 um wide and 5.46 um
+tall. The height is 13 Metal1 tracks of 0.42 um, which is 1.68 um more than the
+kit's own 3.78 um rows. The extra height pays for the guard rings: every NMOS
+sits inside a ptap ring and every PMOS inside an ntap ring, and each ring has a
+bar under its rail, a middle bar and two posts on the cell's sides.
+
+.. figure:: pictures/INV_X1.png
+   :width: 45%
+
+   INV_X1 (4 sites, 10.48 um2), drawn from ``build/gds/INV_X1.gds`` by
+   ``make pictures`` with KLayout and the kit's layer colours. VSS is at the
+   bottom, VDD at the top, and the input A and output Y straps cross both
+   middle bars in the centre.
+
+Rows are flipped in the usual way, so neighbouring rows share a rail and the
+bar under it.
+
+Site, rails and tracks
+----------------------
+
+================================  =====================================================
+Item                              Value
+================================  =====================================================
+Site                              ``KadeloSite``, 0.48 x 5.46 um, symmetry Y
+Height                            13 tracks of 0.42 um = 5.46 um
+Width                             a whole number of 0.48 um sites
+Rails                             Metal1, 0.44 um wide, centred on the bottom (VSS) and
+                                  top (VDD) edge, full cell width
+Metal1 tracks                     horizontal, pitch 0.42 um, offset 0, signal tracks
+                                  y = 0.84 to 4.62 um
+Metal2 tracks                     vertical, pitch 0.48 um, offset 0.24 um (site centres)
+Signal pins                       Metal1, each covering a Metal2 track over 0.21 um
+                                  (a Via1 of 0.19 um with 0.01 um of Metal1 each side)
+NWell                             y = 2.46 to 5.85 um, from 0.39 um left of the cell to
+                                  0.39 um right of it
+Device rows                       NMOS Activ in y = 0.50 to 1.48 um, PMOS Activ in
+                                  y = 3.44 to 4.96 um
+Gate contacts                     NMOS pads in y = 1.55 to 1.85 um, PMOS pads in
+                                  y = 3.07 to 3.37 um
+================================  =====================================================
+
+No kit rule sets the rail width, the track pitches or the site width. They are
+routing choices: the rails match the kit's, Metal1 tracks fit 13 to the row,
+and Metal2 tracks sit on the site centres.
+
+The vertical stack
+------------------
+
+The table gives the stack from the VSS rail upwards with the rule that sets
+each edge. The margin is what the edge has to spare against that rule, for the
+widest finger each row allows (0.98 um NMOS, 1.52 um PMOS).
+
+===============  ==================================  =================================  ========
+y (um)           Shape                               Set by                             Margin
+===============  ==================================  =================================  ========
+-0.15 to 0.15    ptap bottom bar, under VSS          pSD.j to the NMOS gates            0.02
+0.50             NMOS Activ starts                   pSD.j, 0.30 from the bar's pSD      0.02
+1.48             NMOS Activ ends                     Gat.d and Cnt.e to the gate pads   0
+1.55 to 1.85     NMOS gate pads                      Gat.d, Cnt.e on both sides         0
+1.92 to 2.22     ptap middle bar                     Gat.d below, NW.f above            0
+2.46             NWell lower edge                    NW.f (0.24 from the ptap)          0
+2.70 to 3.00     ntap middle bar                     NW.e (0.24 inside NWell)           0
+3.07 to 3.37     PMOS gate pads                      Gat.d, Cnt.e on both sides         0
+3.44             PMOS Activ starts                   Cnt.e                              0
+3.10             PMOS pSD starts                     pSD.d1 below, pSD.i above          0.07, 0.04
+4.96             PMOS Activ ends                     pSD.i to the pSD top               0.01
+5.27             PMOS pSD ends                       pSD.d1 to the top bar, pSD.i       0.01, 0.01
+5.31 to 5.61     ntap top bar, under VDD             pSD.d1 to the PMOS pSD             0.01
+5.85             NWell upper edge                    NW.e to the top bar                0
+===============  ==================================  =================================  ========
+
+The NMOS row starts 0.50 um above the VSS rail, so drains in two rows that share
+that rail are at least 1.00 um apart. Each device is aligned to its gate pads:
+an NMOS ends at 1.48 um and a PMOS starts at 3.44 um, whatever its width. A
+narrow device therefore leaves more room towards its rail.
+
+Sideways
+--------
+
+The ring posts are 0.30 um wide and centred on the cell's sides, so two abutting
+cells draw the same post in the same place and any cell abuts any other in every
+flip. A post is exactly wide enough for a contact with 0.07 um of Activ on each
+side (Cnt.c). Device Activ keeps 0.21 um from a post (Act.b), which also keeps
+NMOS Activ 0.18 um from the post's pSD (pSD.d), so the first device column starts
+0.36 um from the post's centre at the least. The PMOS pSD stops 0.18 um from a
+post's centre, which is 0.03 um from the ntap (pSD.d1) and 0.18 um outside
+Activ at its limit (pSD.c). The ptap pSD is the ring's Activ grown by 0.03 um
+(pSD.c1), and NWell reaches 0.24 um past the ntap posts (NW.e).
+
+A ring hole must be at least 0.21 um wide (Act.b), and a one-site ring leaves
+only 0.18 um. One-site cells, FILL1 among them, therefore draw their ties solid,
+with Activ from post to post. The middle bars are contacted only at the posts,
+and the kit allows 6 um of tie Activ beyond a contact (LU.d, LU.d1), so posts may
+stand at most 25 sites apart. The stick reader refuses more.
+
+Rings and straps
+----------------
+
+The outer bars are contacted under their rails at every site centre. Each post
+carries a column of contacts every 0.34 um, from its middle bar towards its
+rail, stopping 0.18 um short of the bar contacts. A Metal1 strap of 0.16 um,
+centred on the cell's side, joins those contacts to the rail, so both middle
+bars are tied to their rails at every cell edge. The straps are part of the VDD
+and VSS pins, and they reach 0.08 um past the cell's side, where a neighbour
+draws the same strap.
+
+The middle bars carry no Metal1 between the posts, because the gate and output
+straps cross there. A signal strap keeps 0.18 um from the post straps (M1.b), so
+it stands at least 0.26 um inside the cell.
+
+Devices and straps
+------------------
+
+Poly never crosses a ring. A gate's poly runs from its endcap (0.18 um past the
+Activ, Gat.c) to a pad in its row's gate band, and the pad's contact sits over
+the diffusion column beside the gate. That column must belong to the row's rail
+(VSS for an NMOS, VDD for a PMOS), because its strap runs away from the pad
+towards the rail. An output strap would cross the pad band, so the generator
+refuses a pad over any other column. The contacts of the column under a pad
+stop early enough to keep 0.18 um of Metal1 from the gate strap (M1.b): under an
+NMOS pad no contact ends above 1.34 um, and under a PMOS pad none starts below
+3.58 um.
+
+The NMOS and PMOS gates of one input are joined by one vertical Metal1 strap
+across both middle bars, and so are the drains of one output. Each signal strap
+is widened, where needed, to cover the nearest Metal2 track with room for a
+Via1, and its label sits on that track.
+
+Sticks
+------
+
+A stick (``cells/CELL/stick.yaml``) places the devices, and the netlist sizes
+them. INV_X1's stick is:
+
+.. code-block:: yaml
+
+   sites: 4
+   posts: [0, 4]
+   origin: 0.54
+   rows:
+     n: VSS mn Y
+     p: VDD mp Y
+
+Each row is a string of columns, from left to right: a diffusion net, a device
+(standing for its gate), ``|`` where the diffusion breaks, or ``.`` where the row
+has nothing. A row that starts with ``|`` must be quoted in YAML. Column i of one
+row stands above column i of the other, so the gates of one input and the
+drains of one output line up for their straps. A net written ``~net`` gets no
+contact, and a device written ``mn>`` puts its pad over the column on its right
+instead of its left. ``origin`` is the left Activ edge of the first column in um
+(default 0.36, the post limit). ``posts`` are site positions from 0 to the
+width.
+
+The reader compares the stick with the cell's CDL and stops the build with the
+cell and the device named when a device or net is missing or extra, a device's
+diffusions are not its drain and source, a finger is wider than its row, a gate
+column holds no device, the width is not a whole number of sites, or posts leave
+a ring hole under 0.21 um.
+
+Confirmation with the kit's DRC
+-------------------------------
+
+Signoff runs the kit's DRC on every cell and on abutted pairs in every flip.
+The template probe (``make probe``, ``kadelo/probe.py``) checks the numbers one
+at a time. It draws a probe inverter whose devices fill both rows and stand at
+the left post's limit, moves a single template number just past the rule that
+sets it, and runs the kit's KLayout DRC. Every probe made its rule fire, and the
+unchanged probe cell and a 25-site tap were clean; reports/template_probe.md
+lists each probe with the rules it fired. Each probe moved its number by the
+margin in the stack table plus one grid step of 0.005 um.
+
+Changes from the plan
+---------------------
+
+No number of the plan's template table had to change. The kit's DRC and
+signoff's drawn checks passed on INV_X1, TAP and FILL1 as drawn to it. The
+generator needed a few numbers that the table does not give, and they were
+added to the template module:
+
+==========================  ========  ==================================================
+Number                      Value     Reason
+==========================  ========  ==================================================
+``PMOS_PSD``                3.10,     pSD.d1 (0.03) to both ntap bars and pSD.i (0.30)
+                            5.27 um   to the widest PMOS gate
+``PMOS_PSD_INSET``          0.18 um   pSD.d1 to the ntap posts, pSD.c to Activ at its limit
+``PTAP_PSD_ENCLOSURE``      0.03 um   pSD.c1
+``NWELL_TOP``               5.85 um   NW.e above the ntap top bar
+``NWELL_TIE_ENCLOSURE``     0.24 um   NW.e beside the ntap posts
+``TIE_REACH``               6.0 um    LU.d and LU.d1, for the spacing of posts
+==========================  ========  ==================================================

@@ -9,9 +9,11 @@ Each cell is generated from two sources in `cells/CELL/`: an Hdl21 netlist (`net
 The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, Netgen and ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` tool on the PATH. Two commands set up and check a fresh clone:
 
     make          # builds every view of every cell into build/
-    make test     # unit tests, then signoff run signoff/kadelo.toml
+    make test     # unit tests, the template probe, then signoff run signoff/kadelo.toml
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
+
+The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). `make pictures` draws the layout pictures of the documents.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every cell, step and fault not built yet.
 

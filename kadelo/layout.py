@@ -164,7 +164,7 @@ def place_columns(stick):
     return centres
 
 
-def device_span(stick, name, width):
+def device_span(name, width):
     """The Activ y range of a device of this width in row name."""
     low, high = sticks.row_span(name)
     return (round(high - width, 3), high) if ROW_SIDE[name] == "top" else (low, round(low + width, 3))
@@ -183,7 +183,7 @@ def draw_devices(drawing, stick, netlist):
             if column.kind != "gate":
                 continue
             device = netlist.devices[column.device]
-            low, high = device_span(stick, name, device.width)
+            low, high = device_span(name, device.width)
             x = centres[index]
             left, right = centres[index - 1], centres[index + 1]
             outer_left = left - (t.CONT / 2 + t.CONT_IN_ACTIV if row[index - 1].contacted else t.POLY_SPACE / 2)
@@ -247,7 +247,7 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
             raise BuildError(f"{stick.cell}: {net} in row {name} has no rail beside it")
         elif (name, index) in hosts:
             raise BuildError(f"{stick.cell}: the gate pad of {hosts[(name, index)]} in row {name} stands over {net}, "
-                             f"whose strap would cross it; put the pad over a rail net")
+                             f"whose strap would cross it; put the pad over a rail or an uncontacted column")
         straps.setdefault(net, []).append((x, y1, x + t.CONT, y2))
 
     for net, places in pads.items():

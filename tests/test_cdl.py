@@ -16,6 +16,7 @@ def test_reads_an_inverter(cases):
     (".SUBCKT INV_X2 A Y VDD VSS\n.ENDS\n", "holds INV_X2, not INV_X1"),
     (".SUBCKT INV_X1 A Y VDD VSS\n", "does not end with .ENDS"),
     (".SUBCKT INV_X1 A Y VDD VSS\nR1 A Y 1k\n.ENDS\n", "no kit MOS device"),
+    (".SUBCKT INV_X1 A Y VDD VSS\nMmn Y A VSS VSS nokit_nmos W=0.74u L=0.13u\n.ENDS\n", "no kit MOS device"),
     (".SUBCKT INV_X1 A Y VDD VSS\nMmn Y A VSS VSS sg13_lv_nmos W=0.74 L=0.13u\n.ENDS\n", "size it can't read"),
     (".SUBCKT INV_X1 A Y VDD VSS\nMmn Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\nMmn Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ENDS\n",
      "device mn twice"),

@@ -24,6 +24,12 @@ def pad_band(name):
     return {"n": t.NMOS_GATE_PADS, "p": t.PMOS_GATE_PADS}[name]
 
 
+def pad_contact(name):
+    """The bottom of the gate pad contacts in row n or p."""
+    low, high = pad_band(name)
+    return (low + high - t.CONT) / 2
+
+
 def grid(value, down=True):
     steps = value / t.GRID
     steps = math.floor(steps + 1e-6) if down else math.ceil(steps - 1e-6)
@@ -178,7 +184,7 @@ def draw_devices(drawing, stick, netlist):
     hosts = {}           # (row, column) under a gate pad
     for name, row in stick.rows.items():
         pad_low, pad_high = pad_band(name)
-        contact_y = (pad_low + pad_high - t.CONT) / 2
+        contact_y = pad_contact(name)
         for index, column in enumerate(row):
             if column.kind != "gate":
                 continue
@@ -228,8 +234,7 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
         first, last = low + t.CONT_IN_ACTIV, high - t.CONT_IN_ACTIV
         if (name, index) in hosts:
             # keep this column's metal clear of the gate strap that ends over it
-            pad_low, pad_high = pad_band(name)
-            contact_y = (pad_low + pad_high - t.CONT) / 2
+            contact_y = pad_contact(name)
             if name == "n":
                 last = min(last, contact_y - 2 * t.M1_ENDCAP - t.M1_SPACE)
             else:

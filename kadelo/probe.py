@@ -37,6 +37,10 @@ def probe(name, number, value, rules, change):
     return Probe(name, number, value, frozenset(rules.split()), change)
 
 
+CLEAN = [
+    Probe("base", None, None, frozenset(), "the probe cell as the template draws it"),
+    Probe("tie_reach_limit", "sites", 25, frozenset(), "a 25-site tap, its middle bars 6.00 um from a contact"),
+]
 PROBES = [
     probe("bottom_bar_up", "PTAP_BOTTOM_BAR", (-0.125, 0.175), "pSD.j", "ptap bottom bar 0.025 up"),
     probe("nmos_row_down", "NMOS_ROW", (0.475, 1.48), "pSD.j", "NMOS row 0.025 lower"),
@@ -68,7 +72,6 @@ PROBES = [
     probe("one_site_ring", "sites", 1, "Act.b", "a one-site cell drawn as a ring, not solid"),
     probe("tie_reach_past", "sites", 26, "LU.d LU.d1", "a 26-site tap, its middle bars 6.24 um from a contact"),
 ]
-LIMIT_CELLS = {"tie_reach_limit": 25}
 TEMPLATE = dict(t.NUMBERS)
 
 
@@ -82,13 +85,13 @@ def probe_netlist():
 
 
 def draw(item):
-    """The probe cell with the item's change, as a klayout Layout. item is a Probe or None."""
+    """The probe cell with the item's change, as a klayout Layout."""
     for number, value in TEMPLATE.items():
         setattr(t, number, value)
-    if item is not None and item.number != "sites":
+    if item.number not in (None, "sites"):
         setattr(t, item.number, item.value)
     drawing = layout.Drawing(CELL)
-    if item is not None and item.number == "sites":
+    if item.number == "sites":
         # tie probes have no devices, and skip the stick reader's own limits on purpose
         ring = stick.Stick(CELL, item.value, [0, item.value], 0.0, {})
         layout.draw_rings(drawing, ring, solid=False)
@@ -124,13 +127,12 @@ def violations(report):
     return found
 
 
-def run(name, item, folder):
+def run(item, folder):
     """Draws one probe and runs the kit's DRC on it: (name, {rule: count})."""
+    name = item.name
     run_dir = folder / name
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = run_dir / f"{CELL}.gds"
-    if name in LIMIT_CELLS:
-        item = Probe(name, "sites", LIMIT_CELLS[name], frozenset(), "")
     draw(item).write(str(gds))
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
@@ -151,18 +153,14 @@ def run(name, item, folder):
 def judge(results):
     """Rows of (name, change, expected, fired, verdict) and the count of probes that missed."""
     rows, misses = [], 0
-    base = results["base"]
-    rows.append(("base", "the probe cell as the template draws it", "none", base, "clean" if not base else "MISS"))
-    misses += bool(base)
-    limit = results["tie_reach_limit"]
-    rows.append(("tie_reach_limit", "a 25-site tap, its middle bars 6.00 um from a contact", "none", limit,
-                 "clean" if not limit else "MISS"))
-    misses += bool(limit)
-    for item in PROBES:
+    for item in CLEAN + PROBES:
         fired = results[item.name]
-        missing = item.rules - set(fired)
-        rows.append((item.name, item.change, " ".join(sorted(item.rules)), fired, "fires" if not missing else "MISS"))
-        misses += bool(missing)
+        if item.rules:
+            verdict = "MISS" if item.rules - set(fired) else "fires"
+        else:
+            verdict = "MISS" if fired else "clean"
+        rows.append((item.name, item.change, " ".join(sorted(item.rules)) or "none", fired, verdict))
+        misses += verdict == "MISS"
     return rows, misses
 
 
@@ -186,11 +184,11 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be one or more")
     folder = Path(args.out)
-    names = [("base", None), ("tie_reach_limit", None)] + [(item.name, item) for item in PROBES]
+    items = CLEAN + PROBES
     results = {}
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            for name, found in pool.map(run, *zip(*[(name, item, folder) for name, item in names])):
+            for name, found in pool.map(run, items, [folder] * len(items)):
                 results[name] = found
     except (BuildError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -23,7 +23,7 @@ def test_bad_report(cases, name, message):
 
 
 def clean_results(**changes):
-    results = {"base": {}, "tie_reach_limit": {}}
+    results = {item.name: {} for item in probe.CLEAN}
     results.update({item.name: {rule: 1 for rule in item.rules} for item in probe.PROBES})
     results.update(changes)
     return results
@@ -31,7 +31,7 @@ def clean_results(**changes):
 
 def test_every_probe_as_expected():
     rows, misses = probe.judge(clean_results())
-    assert misses == 0 and len(rows) == len(probe.PROBES) + 2
+    assert misses == 0 and len(rows) == len(probe.CLEAN) + len(probe.PROBES)
 
 
 @pytest.mark.parametrize("changes", [
@@ -48,8 +48,8 @@ def test_a_probe_that_misses(changes):
 
 
 def test_probe_changes_only_its_own_number():
-    before = probe.draw(None)
+    before = probe.draw(probe.CLEAN[0])
     probe.draw(probe.PROBES[0])
-    after = probe.draw(None)
+    after = probe.draw(probe.CLEAN[0])
     assert before.cell(probe.CELL).dbbox() == after.cell(probe.CELL).dbbox()
     assert probe.t.PTAP_BOTTOM_BAR == (-0.15, 0.15)

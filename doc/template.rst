@@ -120,18 +120,44 @@ Devices and straps
 
 Poly never crosses a ring. A gate's poly runs from its endcap (0.18 um past the
 Activ, Gat.c) to a pad in its row's gate band, and the pad's contact sits over
-the diffusion column beside the gate. That column must belong to the row's rail
-(VSS for an NMOS, VDD for a PMOS), because its strap runs away from the pad
-towards the rail. An output strap would cross the pad band, so the generator
-refuses a pad over any other column. The contacts of the column under a pad
-stop early enough to keep 0.18 um of Metal1 from the gate strap (M1.b): under an
-NMOS pad no contact ends above 1.34 um, and under a PMOS pad none starts below
-3.58 um.
+the diffusion column beside the gate. The contacts of the column under a pad
+stop early enough to keep 0.18 um of Metal1 from the pad (M1.b): under an NMOS
+pad no contact ends above 1.34 um, and under a PMOS pad none starts below
+3.58 um. Where two devices of different widths share a diffusion column, the
+narrower gate stands 0.03 um further off, so that its poly endcap keeps 0.07 um
+from the wider device's Activ (Gat.d).
 
-The NMOS and PMOS gates of one input are joined by one vertical Metal1 strap
-across both middle bars, and so are the drains of one output. Each signal strap
-is widened, where needed, to cover the nearest Metal2 track with room for a
-Via1, and its label sits on that track.
+Each signal net gets one vertical Metal1 strap, in the column where it crosses
+the middle bars (or, for a net in one row, its leftmost column). In INV_X1 the
+gates of A and the drains of Y each line up in one column, so each net is a
+single straight strap. A net whose metal stands in more than one column is
+joined to its strap by a horizontal bar. The bar runs along the row's gate pad
+band when the column is free there, and otherwise inside the device row, along
+the ends of the contacts that face the middle bars. NAND2_X1 needs the second
+kind: the pad of A sits over the NMOS output column, so that column joins the
+output strap inside the NMOS row, under the pad.
+
+.. figure:: pictures/NAND2_X1.png
+   :width: 55%
+
+   NAND2_X1 (5 sites), drawn from ``build/gds/NAND2_X1.gds`` by
+   ``make pictures``. B is on the left and A on the right, each a straight
+   strap. Y leaves the NMOS stack on the right, turns left under the pad of A
+   and crosses the middle bars in the centre, where it meets the drains of both
+   PMOS.
+
+TIEHL joins its nets along the pad bands. H leaves the PMOS row in the centre
+and runs left along the PMOS pad band to the strap of its gates, and L does the
+same to the right in the NMOS pad band.
+
+The strap column is the leftmost one that holds the net in both rows, and
+otherwise the leftmost column of the net that no other net's pad or contacts
+occupy in either row. The generator stops the build, with the cell and the net
+named, when no column qualifies (two nets that would have to cross), when a
+bar would run into another net's metal, and when any two nets end up closer
+than 0.18 um in Metal1. Each signal strap is widened, where needed, to cover
+the nearest Metal2 track with room for a Via1, and its label sits on that
+track.
 
 Sticks
 ------
@@ -180,9 +206,9 @@ Changes from the plan
 ---------------------
 
 No number of the plan's template table had to change. The kit's DRC and
-signoff's drawn checks passed on INV_X1, TAP and FILL1 as drawn to it. The
-generator needed a few numbers that the table does not give, and they were
-added to the template module:
+signoff's drawn checks passed on INV_X1, NAND2_X1, TIEHL, TAP and FILL1 as
+drawn to it. The generator needed a few numbers that the table does not give,
+and they were added to the template module:
 
 ==========================  ========  ==================================================
 Number                      Value     Reason
@@ -194,4 +220,5 @@ Number                      Value     Reason
 ``NWELL_TOP``               5.85 um   NW.e above the ntap top bar
 ``NWELL_TIE_ENCLOSURE``     0.24 um   NW.e beside the ntap posts
 ``TIE_REACH``               6.0 um    LU.d and LU.d1, for the spacing of posts
+``POLY_TO_ACTIV``           0.07 um   Gat.d, for a narrower gate beside a wider device
 ==========================  ========  ==================================================

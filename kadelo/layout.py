@@ -1,6 +1,7 @@
 """Layout generator: draws a cell from its stick and CDL with klayout.db and writes build/gds/CELL.gds."""
 
 import argparse
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -134,8 +135,9 @@ def draw_rings(drawing, stick, solid=None):
     drawing.labels += [("VSS", width / 2, 0), ("VDD", width / 2, t.HEIGHT)]
 
 
-def place_columns(stick):
+def place_columns(stick, widths=None):
     """Centre x of every column, from the left Activ edge at the stick's origin."""
+    widths = widths or {}
     lefts, rights = [], []
     for index in range(stick.columns):
         kind = stick.kind(index)
@@ -161,6 +163,15 @@ def place_columns(stick):
                 left = max(left, pad + t.POLY_SPACE)
             if index > 0 and row[index - 1].kind == "gate" and row[index - 1].pad == ">" and after == "gate":
                 right = max(right, pad + t.POLY_SPACE)
+            # a narrower gate beside a shared column keeps its poly endcap off the wider device's Activ
+            if kind == "diffusion" and before == "gate" and after == "gate":
+                edge = t.CONT / 2 + t.CONT_IN_ACTIV if column.contacted else t.POLY_SPACE / 2
+                narrow_left = widths.get(row[index - 1].device, 0) < widths.get(row[index + 1].device, 0)
+                narrow_right = widths.get(row[index + 1].device, 0) < widths.get(row[index - 1].device, 0)
+                if narrow_left:
+                    left = max(left, edge + t.POLY_TO_ACTIV)
+                if narrow_right:
+                    right = max(right, edge + t.POLY_TO_ACTIV)
         lefts.append(left)
         rights.append(right)
     centres, x = [], stick.origin
@@ -177,9 +188,9 @@ def device_span(name, width):
 
 
 def draw_devices(drawing, stick, netlist):
-    centres = place_columns(stick)
+    centres = place_columns(stick, {name: device.width for name, device in netlist.devices.items()})
     posts = [post * t.SITE_WIDTH for post in stick.posts]
-    pads = {}            # gate net: [(x, contact bottom, row)]
+    pads = {}            # gate net: [(column under the pad, row)]
     diffusion = {}       # (row, column): (low, high, net)
     hosts = {}           # (row, column) under a gate pad
     for name, row in stick.rows.items():
@@ -213,7 +224,7 @@ def draw_devices(drawing, stick, netlist):
             reach = t.CONT / 2 + t.CONT_IN_POLY
             drawing.add("GatPoly", min(centres[host] - reach, x - half), pad_low, max(centres[host] + reach, x + half), pad_high)
             drawing.contact(centres[host] - t.CONT / 2, contact_y)
-            pads.setdefault(column.net, []).append((centres[host], contact_y, name))
+            pads.setdefault(column.net, []).append((host, name))
             hosts[(name, host)] = column.net
 
     # pSD over every ring hole that holds a PMOS device
@@ -225,8 +236,25 @@ def draw_devices(drawing, stick, netlist):
     return centres, pads, diffusion, hosts
 
 
+@dataclasses.dataclass(frozen=True)
+class Terminal:
+    """Metal1 of one net at one column of a row: a contact strap or a gate pad."""
+    kind: str              # contact or pad
+    row: str
+    index: int
+    x: float
+    y1: float
+    y2: float
+
+
+def pad_metal(name):
+    """The y range of the Metal1 over a gate pad contact in row n or p."""
+    y = pad_contact(name)
+    return y - t.M1_ENDCAP, y + t.CONT + t.M1_ENDCAP
+
+
 def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
-    straps = {}          # net: [(x1, y1, x2, y2)]
+    terminals = {}       # net: [Terminal]
     for (name, index), (low, high, net) in sorted(diffusion.items()):
         column = stick.rows[name][index]
         if not column.contacted:
@@ -248,39 +276,118 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
         y1, y2 = rows[0] - t.M1_ENDCAP, rows[-1] + t.CONT + t.M1_ENDCAP
         if net == RAIL_OF_ROW[name]:
             y1, y2 = (0, y2) if name == "n" else (y1, t.HEIGHT)
+            drawing.wire(net, x, y1, x + t.CONT, y2)
         elif net in sticks.RAILS:
             raise BuildError(f"{stick.cell}: {net} in row {name} has no rail beside it")
-        elif (name, index) in hosts:
-            raise BuildError(f"{stick.cell}: the gate pad of {hosts[(name, index)]} in row {name} stands over {net}, "
-                             f"whose strap would cross it; put the pad over a rail or an uncontacted column")
-        straps.setdefault(net, []).append((x, y1, x + t.CONT, y2))
+        terminals.setdefault(net, []).append(Terminal("contact", name, index, centres[index], y1, y2))
 
     for net, places in pads.items():
-        for x, y, name in places:
-            y1, y2 = y - t.M1_ENDCAP, y + t.CONT + t.M1_ENDCAP
-            straps.setdefault(net, []).append((x - t.CONT / 2, y1, x + t.CONT / 2, y2))
+        for index, name in places:
+            terminals.setdefault(net, []).append(Terminal("pad", name, index, centres[index], *pad_metal(name)))
 
-    for net, shapes in sorted(straps.items()):
-        if net in sticks.RAILS:
-            for shape in shapes:
-                drawing.wire(net, *shape)
+    for net in sorted(set(terminals) - set(sticks.RAILS)):
+        route(drawing, stick, netlist, net, terminals, hosts)
+    check_spacing(drawing, stick)
+
+
+def route(drawing, stick, netlist, net, terminals, hosts):
+    """Joins the Metal1 of one signal net: a vertical strap in one column, and bars to the others."""
+    own = terminals[net]
+    spine = choose_spine(stick, net, terminals, hosts)
+    x = next(terminal.x for terminal in own if terminal.index == spine)
+    half = t.M1_WIDTH / 2
+    reach = [(terminal.y1, terminal.y2) for terminal in own if terminal.index == spine]
+    for terminal in own:
+        if terminal.index == spine:
+            drawing.wire(net, terminal.x - half, terminal.y1, terminal.x + half, terminal.y2)
             continue
-        columns = {round(shape[0], 3) for shape in shapes}
-        if len(columns) > 1:
-            raise BuildError(f"{stick.cell}: net {net} stands in more than one column "
-                             f"({', '.join(f'{x + t.CONT / 2:.3f}' for x in sorted(columns))} um); the generator joins a net in one column only")
-        x1, x2 = min(shape[0] for shape in shapes), max(shape[2] for shape in shapes)
-        y1, y2 = min(shape[1] for shape in shapes), max(shape[3] for shape in shapes)
-        if net in netlist.ports:
-            # widen the strap over the nearest Metal2 track so that a Via1 fits
-            middle = (x1 + x2) / 2
-            track = t.M2_OFFSET + round((middle - t.M2_OFFSET) / t.M2_PITCH) * t.M2_PITCH
-            reach = t.VIA1 / 2 + t.VIA1_ENCLOSURE
-            x1, x2 = min(x1, round(track - reach, 3)), max(x2, round(track + reach, 3))
-            if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
-                raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
-            drawing.labels.append((net, track, grid((y1 + y2) / 2)))
-        drawing.wire(net, x1, y1, x2, y2)
+        low, high = pad_metal(terminal.row)
+        by_band = terminal.kind == "pad" or hosts.get((terminal.row, terminal.index), net) == net
+        bar = (min(x, terminal.x) - half, low, max(x, terminal.x) + half, high)
+        if by_band and not blocked(bar, net, terminals, "pad", terminal.row):
+            # up or down into the gate pad band, then along it
+            drawing.wire(net, terminal.x - half, min(terminal.y1, low), terminal.x + half, max(terminal.y2, high))
+        else:
+            # along the inner end of the contacts, inside the row
+            low, high = (terminal.y2 - t.M1_WIDTH, terminal.y2) if terminal.row == "n" else (terminal.y1, terminal.y1 + t.M1_WIDTH)
+            bar = (min(x, terminal.x) - half, low, max(x, terminal.x) + half, high)
+            if terminal.kind == "pad" or blocked(bar, net, terminals, "contact", terminal.row):
+                raise BuildError(f"{stick.cell}: net {net} can't be joined from column {terminal.index} to its strap in "
+                                 f"column {spine} in row {terminal.row}: another net's metal lies between")
+            drawing.wire(net, terminal.x - half, terminal.y1, terminal.x + half, terminal.y2)
+        drawing.wire(net, *bar)
+        reach.append((bar[1], bar[3]))
+
+    y1, y2 = min(low for low, _ in reach), max(high for _, high in reach)
+    x1, x2 = x - half, x + half
+    if net in netlist.ports:
+        # widen the strap over the nearest Metal2 track so that a Via1 fits
+        track = t.M2_OFFSET + round((x - t.M2_OFFSET) / t.M2_PITCH) * t.M2_PITCH
+        via = t.VIA1 / 2 + t.VIA1_ENCLOSURE
+        x1, x2 = min(x1, round(track - via, 3)), max(x2, round(track + via, 3))
+        if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
+            raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
+        drawing.labels.append((net, track, grid((y1 + y2) / 2)))
+    drawing.wire(net, x1, y1, x2, y2)
+
+
+def choose_spine(stick, net, terminals, hosts):
+    """The column of a net's vertical strap. A net in both rows crosses the middle bars there."""
+    own = terminals[net]
+    columns = sorted({terminal.index for terminal in own})
+    rows = {terminal.row for terminal in own}
+    if len(rows) == 1:
+        return columns[0]
+
+    def clear(index):
+        for name, row in stick.rows.items():
+            if hosts.get((name, index), net) != net:
+                return False
+            if any(terminal.row == name and terminal.index == index for terminal in own):
+                continue
+            column = row[index] if index < len(row) else None
+            if column and column.kind == "diffusion" and column.contacted and column.net != net:
+                return False
+        return True
+
+    both = [index for index in columns if {terminal.row for terminal in own if terminal.index == index} == rows]
+    for index in both + [index for index in columns if index not in both]:
+        if clear(index):
+            return index
+    named = " and ".join(", ".join(map(str, columns)).rsplit(", ", 1))
+    raise BuildError(f"{stick.cell}: net {net} stands in column{'s' if len(columns) > 1 else ''} {named}, "
+                     f"and none lets it cross the middle bars clear of other nets")
+
+
+def blocked(bar, net, terminals, kind, row):
+    """Whether a bar comes within M1_SPACE of another net's contact strap or pad of this kind in this row."""
+    space = t.M1_SPACE - 1e-9
+    for other, found in terminals.items():
+        if other == net:
+            continue
+        for terminal in found:
+            if terminal.kind != kind or terminal.row != row:
+                continue
+            half = t.M1_WIDTH / 2
+            if (bar[0] < terminal.x + half + space and terminal.x - half - space < bar[2]
+                    and bar[1] < terminal.y2 + space and terminal.y1 - space < bar[3]):
+                return True
+    return False
+
+
+def check_spacing(drawing, stick):
+    """Stops the build where two nets' Metal1 touch or come closer than M1_SPACE."""
+    nets = sorted(drawing.metal)
+    for first, name in enumerate(nets):
+        for other in nets[first + 1:]:
+            a, b = drawing.metal[name].merged(), drawing.metal[other].merged()
+            close = (a & b).bbox() if not (a & b).is_empty() else None
+            if close is None:
+                pairs = a.separation_check(b, nm(t.M1_SPACE))
+                close = pairs.bbox() if not pairs.is_empty() else None
+            if close is not None:
+                raise BuildError(f"{stick.cell}: nets {name} and {other} come within {t.M1_SPACE} um of each other in "
+                                 f"Metal1 near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
 
 
 def generate(cell, cdl_path, folder=None):

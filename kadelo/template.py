@@ -44,6 +44,7 @@ NWELL_TOP = 5.85            # NTAP_TOP_BAR top plus NW.e
 GATE_LENGTH = 0.13
 POLY_ENDCAP = 0.18          # Gat.c
 POLY_SPACE = 0.18           # Gat.b
+POLY_TO_ACTIV = 0.07        # Gat.d
 ACTIV_SPACE = 0.21          # Act.b
 CONT = 0.16                 # Cnt.a
 CONT_SPACE = 0.18           # Cnt.b

@@ -41,7 +41,11 @@ def test_signal_pins_take_a_via_on_a_metal2_track(tmp_path, cases, pin):
 
 
 def test_device_at_the_post_limit(tmp_path, cases):
-    draw(tmp_path, cases, INV_X1.format(origin=0.36))
+    # no signal pins, so that no Via1 landing pulls the straps together
+    (tmp_path / "INV_X1.cdl").write_text((cases / "cdl" / "INV_X1.cdl").read_text().replace("INV_X1 A Y VDD VSS", "INV_X1 VDD VSS"))
+    (tmp_path / "INV_X1").mkdir()
+    (tmp_path / "INV_X1" / "stick.yaml").write_text(INV_X1.format(origin=0.36))
+    layout.generate("INV_X1", tmp_path / "INV_X1.cdl", folder=tmp_path)
 
 
 def test_device_just_past_the_post_limit(tmp_path, cases):
@@ -54,11 +58,91 @@ def test_device_past_the_right_post(tmp_path, cases):
         draw(tmp_path, cases, INV_X1.format(origin=0.36).replace("sites: 4", "sites: 2"))
 
 
+NAND2_X1 = "sites: 5\norigin: 0.57\nrows:\n  n: VSS mnb ~x mna{pad} Y\n  p: VDD mpb Y mpa> VDD\n"
+TIEHL = "sites: 5\norigin: 0.57\nrows:\n  n: VSS mn L mnd> VSS\n  p: VDD mpd H mp> VDD\n"
+
+
+def pieces(drawn, cell, net):
+    """The merged Metal1 pieces that hold the label of net."""
+    point = labels(drawn, cell)[net]
+    mark = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    return region(drawn, cell, (8, 0)).interacting(mark)
+
+
+def contacts_under(drawn, cell, net):
+    return region(drawn, cell, (6, 0)) & pieces(drawn, cell, net)
+
+
+def test_series_stack(tmp_path, cases):
+    drawn = draw(tmp_path, cases, NAND2_X1.format(pad=">"), "NAND2_X1")
+    nmos = region(drawn, "NAND2_X1", (1, 0)) & db.Region(db.Box(300, 500, 2100, 1480))
+    assert nmos.count() == 1
+    gates = region(drawn, "NAND2_X1", (5, 0)) & nmos
+    assert gates.count() == 2
+    # the shared node between the gates has no contact
+    between = db.Region(db.Box(gates.bbox().left, 500, gates.bbox().right, 1480)) - gates
+    assert (region(drawn, "NAND2_X1", (6, 0)) & between).is_empty()
+
+
 def test_net_in_two_columns(tmp_path, cases):
-    with pytest.raises(BuildError, match="INV_X1: net A stands in more than one column"):
-        draw(tmp_path, cases, "sites: 6\nrows:\n  n: VSS mn Y\n  p: . . VDD mp Y\n")
+    drawn = draw(tmp_path, cases, NAND2_X1.format(pad=">"), "NAND2_X1")
+    output = pieces(drawn, "NAND2_X1", "Y")
+    assert output.count() == 1
+    columns = {box.bbox().center().x for box in contacts_under(drawn, "NAND2_X1", "Y").each()}
+    rows = {box.bbox().center().y < 2460 for box in contacts_under(drawn, "NAND2_X1", "Y").each()}
+    assert len(columns) == 2 and rows == {True, False}
+    assert pieces(drawn, "NAND2_X1", "A").count() == 1 and pieces(drawn, "NAND2_X1", "B").count() == 1
+
+
+def test_net_joined_along_the_pad_band(tmp_path, cases):
+    drawn = draw(tmp_path, cases, TIEHL, "TIEHL")
+    for net in ("H", "L"):
+        found = pieces(drawn, "TIEHL", net)
+        assert found.count() == 1
+        assert len({box.bbox().center().x for box in contacts_under(drawn, "TIEHL", net).each()}) == 2
+
+
+def test_nets_that_would_cross(tmp_path, cases):
+    with pytest.raises(BuildError, match="NAND2_X1: net A stands in columns 2 and 4, and none lets it cross the middle bars"):
+        draw(tmp_path, cases, NAND2_X1.format(pad="<"), "NAND2_X1")
+
+
+def test_join_blocked_inside_the_row(tmp_path):
+    # the PMOS finger on the right has the gate pad over its drain, so Y must cross VDD inside the row
+    (tmp_path / "INV_P2.cdl").write_text(".SUBCKT INV_P2 A Y VDD VSS\nMmn Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u\n"
+                                         "Mmp1 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u\nMmp2 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u\n.ENDS\n")
+    (tmp_path / "INV_P2").mkdir()
+    (tmp_path / "INV_P2" / "stick.yaml").write_text("sites: 5\norigin: 0.57\nrows:\n  n: Y mn> VSS\n  p: Y mp1> VDD mp2> Y\n")
+    with pytest.raises(BuildError, match="INV_P2: net Y can't be joined from column 4 to its strap in column 0 in row p"):
+        layout.generate("INV_P2", tmp_path / "INV_P2.cdl", folder=tmp_path)
 
 
 def test_pad_over_a_signal_net(tmp_path, cases):
-    with pytest.raises(BuildError, match="INV_X1: the gate pad of A in row n stands over Y"):
+    with pytest.raises(BuildError, match="INV_X1: net Y stands in columns 0 and 2, and none lets it cross"):
         draw(tmp_path, cases, "sites: 4\nrows:\n  n: Y mn VSS\n  p: VDD mp Y\n")
+
+
+def test_pins_at_the_metal1_space(tmp_path, cases):
+    # A and Y widened over their Metal2 tracks, exactly M1_SPACE apart
+    drawn = draw(tmp_path, cases, INV_X1.format(origin=0.425))
+    a, y = pieces(drawn, "INV_X1", "A"), pieces(drawn, "INV_X1", "Y")
+    assert a.separation_check(y, template.nm(template.M1_SPACE)).is_empty()
+    assert not a.separation_check(y, template.nm(template.M1_SPACE) + 1).is_empty()
+
+
+def test_pins_just_under_the_metal1_space(tmp_path, cases):
+    with pytest.raises(BuildError, match="INV_X1: nets A and Y come within 0.18 um of each other in Metal1"):
+        draw(tmp_path, cases, INV_X1.format(origin=0.42))
+
+
+def test_narrow_gate_beside_a_wider_device(tmp_path, cases):
+    # TIEHL's diode-connected fingers are narrower than the fingers they share a drain with
+    drawn = draw(tmp_path, cases, TIEHL, "TIEHL")
+    # below mnd's Activ, where only its poly endcap and mn's wider Activ remain
+    window = db.Region(db.Box(300, 800, 2100, 970))
+    activ, poly = region(drawn, "TIEHL", (1, 0)), region(drawn, "TIEHL", (5, 0))
+    field, activ = (poly - activ) & window, activ & window
+    space = template.nm(template.POLY_TO_ACTIV)
+    assert field.count() == 1 and activ.count() == 1
+    assert field.separation_check(activ, space).is_empty()
+    assert not field.separation_check(activ, space + 1).is_empty()

@@ -5,6 +5,7 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
+RING_LVS_WORKERS ?= 2
 
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/netlist.py))))
 CDL := $(CELLS:%=build/cdl/%.cdl)
@@ -13,7 +14,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/kadelo_site.lef
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef views test unit signoff probe pictures clean
+.PHONY: all cdl gds lef views test unit signoff probe area ring-lvs pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef
@@ -47,21 +48,31 @@ build/lef/kadelo_site.lef: kadelo/lef.py kadelo/template.py $(VENV)/.installed
 doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
 	$(PY) -m kadelo.picture $* $< $@
 
-pictures: doc/pictures/INV_X1.png
+pictures: doc/pictures/INV_X1.png doc/pictures/NAND2_X1.png
 
 build/probe/template_probe.md: $(GENERATOR) kadelo/probe.py $(VENV)/.installed
 	$(PY) -m kadelo.probe
 
 probe: build/probe/template_probe.md
 
+build/reports/area.md: $(GDS) kadelo/area.py kadelo/template.py $(VENV)/.installed
+	$(PY) -m kadelo.area
+
+area: build/reports/area.md
+
+# the kit's KLayout LVS on every cell, bulk terminals included, in build/ring_lvs/CELL/;
+# it fails on a mismatch, because signoff can't judge the row ring_lvs yet (signoff/pending)
+ring-lvs: cdl gds $(VENV)/.installed
+	$(PY) -m kadelo.ringlvs --workers $(RING_LVS_WORKERS) --strict
+
 # copy the built views and reports over the committed ones, for a commit
-views: all probe
+views: all probe area
 	mkdir -p views/cdl views/lef reports
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
-	cp build/probe/template_probe.md reports/
+	cp build/probe/template_probe.md build/reports/area.md reports/
 
-test: unit probe signoff
+test: unit probe ring-lvs signoff
 
 build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF)
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -69,7 +80,7 @@ build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases
 
 unit: build/unit.passed
 
-signoff: all
+signoff: all probe area
 	signoff run signoff/kadelo.toml
 
 clean:

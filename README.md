@@ -13,7 +13,7 @@ The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, 
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
-The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). `make pictures` draws the layout pictures of the documents.
+The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). `make area` sets every drawn cell beside the kit cell of the same function and gives the least width the rings allow it (reports/area.md). `make pictures` draws the layout pictures of the documents.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every cell, step and fault not built yet.
 
@@ -34,7 +34,13 @@ Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a su
 | Cell | Sites | Area (um2) | Function |
 | --- | --- | --- | --- |
 | INV_X1 | 4 | 10.48 | Y = !A |
+| NAND2_X1 | 5 | 13.10 | Y = !(A & B) |
+| TIEHL | 5 | 13.10 | H = 1, L = 0, from devices |
 | TAP | 2 | 5.24 | rings and rails only, the library's tap |
 | FILL1 | 1 | 2.62 | solid ties and rails |
 
-The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`). The other cells of the plan stand in `signoff/pending` until they are drawn.
+The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`), and reports/area.md sets them beside the kit's cells. The other cells of the plan stand in `signoff/pending` until they are drawn.
+
+## Ring LVS
+
+Signoff's LVS does not judge a cell's ties to its wells, so `make ring-lvs` runs the kit's own KLayout LVS deck (run_lvs.py, under `$PYTHON_EXE`), which extracts every MOS with its bulk, on every cell against its CDL. It prints `mismatches = N`, and the locked row ring_lvs holds N at 0. Signoff runs it as the bench `ring_lvs`, and the planted faults ptap_ring_removed and ntap_ring_removed (tests/faults/) each delete one ring of INV_X1 and must fail that row. TAP and FILL1 hold no MOS, so the deck has no bulk to compare in them. It extracts no circuit from a cell without devices, and the bench counts such a cell as matched only when neither its layout nor its CDL holds a device.

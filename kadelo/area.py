@@ -1,0 +1,230 @@
+"""Area report: every drawn cell beside the kit cell of the same function, in build/reports/area.md."""
+
+import argparse
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from kadelo import CELLS_DIR, ROOT, BuildError
+from kadelo import template as t
+from kadelo.layout import LAYERS
+from kadelo.template import nm
+
+KIT_LEF_NAME = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF_NAME
+
+# kit cells of the same function, in report order
+KIT_CELLS = {
+    "INV_X1": ("sg13g2_inv_1",),
+    "NAND2_X1": ("sg13g2_nand2_1",),
+    "TIEHL": ("sg13g2_tiehi", "sg13g2_tielo"),
+    "FILL1": ("sg13g2_fill_1",),
+    "TAP": (),
+}
+NO_KIT_CELL = {"TAP": "none, the kit's cells tie their wells under the rails"}
+
+
+@dataclasses.dataclass
+class Row:
+    cell: str
+    width: int                  # nm, from the prBoundary
+    span: int | None            # nm, device Activ left to right, None without devices
+    kit: tuple                  # kit cell names
+    kit_width: int = 0          # nm, summed over the kit cells
+    kit_area: float = 0.0       # um2, summed over the kit cells
+    kit_height: int = 0         # nm, of the kit cells
+
+    @property
+    def sites(self):
+        return self.width // nm(t.SITE_WIDTH)
+
+    @property
+    def area(self):
+        return self.width * nm(t.HEIGHT) / 1e6
+
+    @property
+    def least_sites(self):
+        return least_sites(self.span)
+
+
+def least_sites(span):
+    """Fewest sites that hold a device Activ span of this many nm between two posts."""
+    # a one-site ring would leave a hole under RING_HOLE_MIN, so a cell without devices draws solid ties
+    if span is None:
+        return 1
+    need = span + nm(t.POST_WIDTH) + 2 * nm(t.ACTIV_SPACE)
+    return -(-need // nm(t.SITE_WIDTH))
+
+
+def kit_sizes(path):
+    """{macro: (width, height)} in nm from the SIZE lines of a LEF. A missing or garbled file raises BuildError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"kit LEF: no file at {path}; set PDK_ROOT to the kit's folder")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BuildError(f"kit LEF: {path} can't be read: {error}") from error
+
+    sizes, macro, properties = {}, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+
+        # property definitions hold MACRO lines of their own
+        if words == ["PROPERTYDEFINITIONS"] or words == ["END", "PROPERTYDEFINITIONS"]:
+            properties = words[0] != "END"
+        elif properties:
+            continue
+        elif words[0] == "MACRO":
+            if macro:
+                raise BuildError(f"kit LEF: {path} line {number}: MACRO {macro} has no END")
+            if len(words) != 2:
+                raise BuildError(f"kit LEF: {path} line {number}: a MACRO without a name")
+            macro = words[1]
+        elif macro and words[0] == "SIZE":
+            try:
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                    raise ValueError(line.strip())
+                size = (nm(float(words[1])), nm(float(words[3])))
+            except ValueError as error:
+                raise BuildError(f"kit LEF: {path} line {number}: SIZE of {macro} is not 'SIZE w BY h ;'") from error
+            if size[0] <= 0 or size[1] <= 0:
+                raise BuildError(f"kit LEF: {path} line {number}: SIZE of {macro} is not positive")
+            sizes[macro] = size
+        elif macro and words[:2] == ["END", macro]:
+            if macro not in sizes:
+                raise BuildError(f"kit LEF: {path}: MACRO {macro} has no SIZE")
+            macro = None
+    if macro:
+        raise BuildError(f"kit LEF: {path}: MACRO {macro} has no END")
+    if not sizes:
+        raise BuildError(f"kit LEF: {path} holds no MACRO")
+    return sizes
+
+
+def measure(cell, gds):
+    """Width and device Activ span of a drawn cell, in nm."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise BuildError(f"{cell}: no GDS at {gds}; run make gds")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BuildError(f"{cell}: {gds} can't be read: {error}") from error
+    top = layout.cell(cell)
+    if top is None:
+        raise BuildError(f"{cell}: {gds} holds no cell {cell}")
+    if layout.dbu != 0.001:
+        raise BuildError(f"{cell}: {gds} has a database unit of {layout.dbu} um, not 0.001")
+
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
+    if boundary.empty():
+        raise BuildError(f"{cell}: {gds} has no prBoundary")
+    if boundary.height() != nm(t.HEIGHT):
+        raise BuildError(f"{cell}: prBoundary is {boundary.height() / 1000:g} um tall, not {t.HEIGHT} um")
+    if boundary.width() % nm(t.SITE_WIDTH):
+        raise BuildError(f"{cell}: prBoundary is {boundary.width() / 1000:g} um wide, not a whole number of {t.SITE_WIDTH} um sites")
+
+    # the rings cross the cell's sides, so the devices are the Activ inside it
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    devices = activ.inside(db.Region(boundary)).bbox()
+    span = None if devices.empty() else devices.width()
+    return boundary.width(), span
+
+
+def drawn_cells(folder):
+    """Cells with a netlist, in the order of KIT_CELLS. A cell without an entry raises BuildError."""
+    names = sorted(path.parent.name for path in Path(folder).glob("*/netlist.py"))
+    unknown = [name for name in names if name not in KIT_CELLS]
+    if unknown:
+        raise BuildError(f"{unknown[0]}: no kit cell is paired with it in kadelo/area.py (KIT_CELLS)")
+    if not names:
+        raise BuildError(f"no cell with a netlist.py under {folder}")
+    order = list(KIT_CELLS)
+    return sorted(names, key=order.index)
+
+
+def rows(cells=CELLS_DIR, gds=ROOT / "build/gds", lef=KIT_LEF):
+    sizes = kit_sizes(lef)
+    found = []
+    for cell in drawn_cells(cells):
+        row = Row(cell, *measure(cell, Path(gds) / f"{cell}.gds"), KIT_CELLS[cell])
+        for name in row.kit:
+            if name not in sizes:
+                raise BuildError(f"{cell}: kit cell {name} is not in {lef}")
+            width, height = sizes[name]
+            row.kit_width += width
+            row.kit_area += width * height / 1e6
+            row.kit_height = height
+        found.append(row)
+    return found
+
+
+def um(value):
+    return f"{value / 1000:.2f}"
+
+
+def report(found):
+    heights = {row.kit_height for row in found if row.kit}
+    lines = [
+        "# Cell area", "",
+        "Generated by `make area` (kadelo/area.py) from build/gds/*.gds and the kit's LEF "
+        f"($PDK_ROOT/{KIT_LEF_NAME}), so edit the generator rather than this file. "
+        f"Each drawn cell stands beside the kit cell of the same function, its width and area taken from the prBoundary "
+        f"({t.HEIGHT} um tall) and the kit's from the SIZE lines of the LEF.", "",
+        "| Cell | Sites | Width (um) | Area (um2) | Device Activ (um) | Least sites | Least width (um) "
+        "| Kit cell | Kit width (um) | Kit area (um2) | Ratio |",
+        "| --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | ---: | ---: |",
+    ]
+    for row in found:
+        least = row.least_sites
+        span = "none" if row.span is None else um(row.span)
+        drawn = f"| {row.cell} | {row.sites} | {um(row.width)} | {row.area:.2f} | {span} | {least} | {um(least * nm(t.SITE_WIDTH))} "
+        if row.kit:
+            kit = f"| {' + '.join(row.kit)} | {um(row.kit_width)} | {row.kit_area:.2f} | {row.area / row.kit_area:.2f} |"
+        else:
+            kit = f"| {NO_KIT_CELL.get(row.cell, 'none')} | | | |"
+        lines.append(drawn + kit)
+
+    lines.append("")
+    note = "The ratio is the Kadelo area over the kit's."
+    if len(heights) == 1:
+        height = heights.pop() / 1000
+        note += (f" The rings make the row {t.HEIGHT} um tall against the kit's {height:g} um, "
+                 f"so a cell as wide as its kit cell has a ratio of {t.HEIGHT / height:.2f}.")
+    for row in found:
+        if len(row.kit) > 1:
+            note += f" The kit cells of {row.cell} are summed, because one {row.cell} replaces them together."
+    lines += [note, ""]
+    lines.append(f"The least width is the device Activ span plus, on each side, half a post ({t.POST_WIDTH / 2:g} um) and the "
+                 f"Activ space to it ({t.ACTIV_SPACE:g} um), rounded up to whole {t.SITE_WIDTH} um sites. A cell without devices "
+                 "needs one site, where its ties are drawn solid. A cell drawn wider than its least width may need the room "
+                 "for pin access.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the area report of the drawn cells against the kit's")
+    parser.add_argument("--cells", default=str(CELLS_DIR))
+    parser.add_argument("--gds", default=str(ROOT / "build/gds"), help="folder of CELL.gds")
+    parser.add_argument("--lef", default=str(KIT_LEF), help="the kit's standard cell LEF")
+    parser.add_argument("--out", default=str(ROOT / "build/reports/area.md"))
+    args = parser.parse_args(argv)
+    try:
+        text = report(rows(args.cells, args.gds, args.lef))
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

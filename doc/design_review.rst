@@ -4,10 +4,11 @@ Design review findings
 This table tracks every finding against the Kadelo plan, with its fix and the
 test or run that covers it. The first part holds the findings of the plan's
 design review ("Design review of the plan", in the project's shared
-documents). The second holds cases from a second reading of the plan, which
-arrived as an issue and were checked here. A finding whose part is not built
-yet names the step that will cover it, and its open item stands in
-``signoff/pending``.
+documents). The second holds the cases of its second reading, and the third
+the findings of the review of the changed delay cell (the section "Second
+reading, and the change of DLYP_X1" of the same document). A finding whose part
+is not built yet names the step that will cover it, and its open item stands
+in ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -44,19 +45,23 @@ Findings of the plan's review
        faster than code 10, so the planted fault dlyp_b0_finger can't be
        built, and one fault entry can't fail two checks.
      - medium
-     - DLYP_X1 has parallel footer and header code devices, so the one B0
-       finger alone decides the order of codes 01 and 10. Unit fingers stay at
-       or below 0.44 um (NMOS) and 0.69 um (PMOS). Two fault entries.
+     - The code devices of DLYP_X1 sit in parallel (now as the footer and
+       header of a code branch beside a base inverter, see S2-1), so the one
+       B0 finger alone decides the order of codes 01 and 10. Units of 0.30 um
+       (NMOS) and 0.45 um (PMOS) let a B0 finger widened to the full row
+       outgrow both B1 fingers. Two fault entries, the first on the chain's
+       order (D-2).
      - faults dlyp_b0_finger and dlyp_b0_finger_liberty with their bench run
-       (step 1, part 4)
+       (step 1, part 6)
    * - R1-4, R2-4
      - LVS does not see an open ring: with a post and a middle bar of a ring
        removed, the other bars still tie the well.
      - low
      - Only what LVS sees is claimed of it; a ring's shape is the rule deck's
        (RING.n, RING.p), and INV_X1 with one post removed is a rule-deck case.
-     - faults ptap_ring_removed and ntap_ring_removed (step 1, part 2); the
-       open-post case of RING.n (step 1, part 5)
+     - faults ptap_ring_removed and ntap_ring_removed, caught by spec row
+       ring_lvs in ``make test``; the open-post case of RING.n (step 1,
+       part 7)
    * - R3-1, R2-1
      - An X1 pulse gate driving 20 fF swallows pulses shorter than about
        175 ps at tt 27 C (235 ps at ss 125 C), and under a 6 Gb/s 101 pattern
@@ -93,17 +98,21 @@ Findings of the plan's review
      - high
      - The ``ring_lvs`` bench runs the kit's KLayout LVS deck, which extracts
        every MOS with its bulk, on every cell, under the locked row ring_lvs.
-     - spec row ring_lvs and faults ptap_ring_removed and ntap_ring_removed
-       (step 1, part 2)
+       TAP and FILL1 hold no MOS, so the deck has no bulk to compare there. It
+       extracts no circuit from a cell without devices, and the bench counts
+       such a cell as matched only when neither side holds a device.
+     - spec row ring_lvs in ``make test`` (0 mismatches over the five drawn
+       cells); faults ptap_ring_removed and ntap_ring_removed, each of which
+       fails it; unit tests in tests/test_ringlvs.py. The ties of TAP and
+       FILL1 are left to the rule deck's RING.tie (step 1, part 7)
    * - C-2
      - The kit's KLayout LVS reads Hdl21's SPICE as subcircuit calls and fails
        even an intact cell.
      - medium
      - ``kadelo/netlist.py`` writes the CDL itself, with ``M`` lines, plain
        values and ``*.PININFO``, and refuses a bulk off its rail.
-     - signoff lvs on INV_X1, TAP and FILL1 in ``make test``; unit tests in
-       tests/test_netlist.py; the kit's LVS reads it in the ring_lvs bench
-       (step 1, part 2)
+     - signoff lvs and the ring_lvs bench on every drawn cell in
+       ``make test``; unit tests in tests/test_netlist.py
    * - template
      - The plan's template numbers must hold under the kit's rules.
      - high
@@ -125,34 +134,38 @@ Cases from the second reading
      - Fix, or reason for none
      - Covered by
    * - S2-1
-     - No binding row asks that even the fastest code be usable at 6 Gb/s.
-       If the code-11 chain is longer than one unit interval (167 ps) at the
-       slow corner, every pulse starts late and no code works, yet
-       pulse_width, code_order and pulse_amplitude pass and only the stretch
-       row pulse_width_max misses. It held: a schematic-level run of three
-       DLYP_X1 stages with the review's sizes (``studies/dlyp_chain/run.sh``)
-       gave 239.9 ps (rising input) and 255.7 ps (falling input) at code 11,
-       ss 1.08 V 125 C, and 153.0 and 164.4 ps at tt 1.20 V 27 C.
+     - No binding row asked that even the fastest code be usable at 6 Gb/s.
+       A schematic run of three DLYP_X1 stages with the first review's sizes,
+       a footer under the whole inverter, (``studies/dlyp_chain/run.sh``) gave
+       239.9 ps (rising input) and 255.7 ps (falling input) at code 11, ss
+       1.08 V 125 C, against the 167 ps unit interval, while pulse_width,
+       code_order and pulse_amplitude passed.
      - high
-     - The pulse bench will fail unless both pulses at code 11 are at most
-       167 ps wide at every corner, as a binding row of the project's own; the
-       four-code row stays a stretch row. DLYP_X1 (step 1, part 2) must be
-       sized so that code 11 meets it, which the review's sizes do not.
-     - open: ``review:fastest_code_window`` in signoff/pending until the pulse
-       bench (step 2) passes it
+     - A locked row, pulse_width_fastest, holds the wider code-11 pulse at
+       167 ps at every corner. DLYP_X1 becomes a base inverter with a
+       parallel code branch, whose NMOS reaches VSS through one B0 and two B1
+       fingers and whose PMOS reaches VDD through the same fingers gated by
+       B0N and B1N, with units of 0.30 and 0.45 um. Code 11 then stays near a
+       plain inverter of the same input capacitance. NAND2_X1 is drawn at X1
+       sizes, and nothing in its drawing depends on them, because the path
+       study may resize it.
+     - open: ``kadelo:spec:pulse_width_fastest`` until the pulse bench
+       (step 2); the pre-emphasis path study (step 1, part 3) and its run on
+       the extracted DLYP_X1 (step 1, part 4)
    * - S2-2
      - The pulse rows assume a wire load per net that the routed block must
-       not exceed, but nothing compares the two. A long routed net on a
-       don't-touch pulse net can swallow every pulse while DRC, LVS and the
-       pulse rows pass.
+       not exceed, but nothing compared the two. A long don't-touch pulse net
+       of 20 fF can swallow every pulse while DRC, LVS and the pulse rows
+       pass.
      - high
-     - After routing, the wire capacitance of din, the chain nets and the
-       pulse nets is extracted from the block, and the pulse bench fails if
-       any net exceeds the load it assumes or is missing.
-     - open: ``review:routed_wire_loads`` in signoff/pending until the block
-       and the pulse bench (step 2) exist
+     - A locked row, pulse_wire_load. The pulse bench reads the extracted
+       capacitance of din, the chain nets and the pulse nets from the routed
+       block, prints the largest excess over its assumed load and fails on a
+       missing net.
+     - open: ``kadelo:spec:pulse_wire_load`` until the block and the pulse
+       bench exist (step 2)
    * - S2-3
-     - CI runs only the six tt and ss corners up to 125 C, and nothing asks
+     - CI runs only the six tt and ss corners up to 125 C, and nothing asked
        that the other fourteen corners of ``make corners`` pass before a
        release, so a resized cell could ship with stale Liberty at ff, sf, fs
        and 150 C.
@@ -162,3 +175,48 @@ Cases from the second reading
        until that run has passed.
      - open: ``review:release_corners`` in signoff/pending until
        ``make corners`` exists (step 2) and passes
+
+Findings of the review of the changed delay cell
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 8 27 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D-1
+     - The schematic study of the changed cell measured pulses at unbuffered
+       gate outputs with 2 fF. With BUF_X2 and the 20 fF port loads, X1 pulse
+       gates pass no code-11 pulse at any corner. Doubling the NAND2 NMOS and
+       the NOR2 PMOS passes every pulse, but the code-11 rising-edge pulse
+       takes 171 to 176 ps at ss, and the falling-edge pulse peaks at 0.75 to
+       0.80 of VDD under the 6 Gb/s patterns.
+     - high
+     - The chain, the pulse gates and their buffers are sized as one circuit
+       on the buffered bench with the port loads and the patterns, against
+       pulse_width_fastest, pulse_width, pulse_amplitude and code_order
+       together. If no sizing meets them, the architecture changes, never a
+       limit.
+     - open: ``step:pulse_path_study`` (step 1, part 3), then the pulse bench
+       in CI (step 2)
+   * - D-2
+     - Under the planted B0 fault the middle stage's step between codes 01 and
+       10 never changes sign (+0.17 ps at worst), so spec:code_order catches
+       the fault only through its 1.0 ps margin, and would still catch it
+       after a resize that loses the swap.
+     - medium
+     - A locked row, code_order_chain, holds the whole chain's delay in strict
+       order after each input edge, and dlyp_b0_finger must fail that row.
+     - open: ``kadelo:spec:code_order_chain`` and ``fault:dlyp_b0_finger``
+       until the dlyp_codes bench and the fault land (step 1, part 6)
+   * - D-3
+     - The slowest code 11 is at ss 27 C rather than at ss -40 C, so a sizing
+       tuned at -40 C can pass there and fail at 27 C.
+     - low
+     - Sizing is checked at every ss temperature.
+     - open: the pre-emphasis path study at every ss temperature (step 1,
+       part 3); spec row pulse_width_fastest at all six CI corners (step 2)

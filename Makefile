@@ -62,8 +62,11 @@ area: build/reports/area.md
 
 # the kit's KLayout LVS on every cell, bulk terminals included, in build/ring_lvs/CELL/;
 # it fails on a mismatch, because signoff can't judge the row ring_lvs yet (signoff/pending)
-ring-lvs: cdl gds $(VENV)/.installed
+build/ring_lvs.passed: $(CDL) $(GDS) kadelo/ringlvs.py kadelo/cdl.py $(VENV)/.installed
 	$(PY) -m kadelo.ringlvs --workers $(RING_LVS_WORKERS) --strict
+	touch $@
+
+ring-lvs: build/ring_lvs.passed
 
 # copy the built views and reports over the committed ones, for a commit
 views: all probe area

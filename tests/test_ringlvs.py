@@ -53,7 +53,7 @@ def stand_in(tmp_path, body):
 # real runs of the kit's deck
 
 def test_clean_cells(build, tmp_path, capsys):
-    assert bench(build, tmp_path, "INV_X1", "TAP") == 0
+    assert bench(build, tmp_path, "INV_X1", "TAP", extra=["--strict"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split()[:2] == ["INV_X1", "match"]
     assert lines[1].split()[:3] == ["TAP", "no", "MOS"]
@@ -72,10 +72,11 @@ def test_ring_deleted(build, tmp_path, capsys, tie, device):
 
 def test_devices_against_empty_cdl(build, tmp_path, capsys):
     (build / "cdl" / "INV_X1.cdl").write_text(".SUBCKT INV_X1 A Y VDD VSS\n.ENDS\n")
-    assert bench(build, tmp_path, "INV_X1") == 0
-    out = capsys.readouterr().out
-    assert "MISMATCH the CDL has no device, the database holds 2 layout" in out
-    assert out.splitlines()[-2:] == ["no_mos = 0", "mismatches = 1"]
+    assert bench(build, tmp_path, "INV_X1", "TAP", extra=["--strict"]) == 1
+    captured = capsys.readouterr()
+    assert "MISMATCH the CDL has no device, the database holds 2 layout" in captured.out
+    assert captured.out.splitlines()[-2:] == ["no_mos = 1", "mismatches = 1"]
+    assert captured.err.strip() == "error: cells that do not match in the kit's LVS: INV_X1"
 
 
 # runs that can't complete

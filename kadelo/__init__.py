@@ -6,5 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS_DIR = ROOT / "cells"
 
 
+def library(folder=CELLS_DIR):
+    """Names of the cells under folder, each a folder with a netlist.py."""
+    return sorted(path.parent.name for path in Path(folder).glob("*/netlist.py"))
+
+
 class BuildError(Exception):
     """A source that can't be built, with the cell and part named in its message."""

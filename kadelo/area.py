@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kadelo import CELLS_DIR, ROOT, BuildError
+from kadelo import CELLS_DIR, ROOT, BuildError, library
 from kadelo import template as t
 from kadelo.layout import LAYERS
 from kadelo.template import nm
@@ -140,7 +140,7 @@ def measure(cell, gds):
 
 def drawn_cells(folder):
     """Cells with a netlist, in the order of KIT_CELLS. A cell without an entry raises BuildError."""
-    names = sorted(path.parent.name for path in Path(folder).glob("*/netlist.py"))
+    names = library(folder)
     unknown = [name for name in names if name not in KIT_CELLS]
     if unknown:
         raise BuildError(f"{unknown[0]}: no kit cell is paired with it in kadelo/area.py (KIT_CELLS)")

@@ -301,16 +301,17 @@ def route(drawing, stick, netlist, net, terminals, hosts):
         if terminal.index == spine:
             drawing.wire(net, terminal.x - half, terminal.y1, terminal.x + half, terminal.y2)
             continue
-        low, high = pad_metal(terminal.row)
+        left, right = min(x, terminal.x) - half, max(x, terminal.x) + half
+        band = pad_metal(terminal.row)
+        bar = (left, band[0], right, band[1])
         by_band = terminal.kind == "pad" or hosts.get((terminal.row, terminal.index), net) == net
-        bar = (min(x, terminal.x) - half, low, max(x, terminal.x) + half, high)
         if by_band and not blocked(bar, net, terminals, "pad", terminal.row):
             # up or down into the gate pad band, then along it
-            drawing.wire(net, terminal.x - half, min(terminal.y1, low), terminal.x + half, max(terminal.y2, high))
+            drawing.wire(net, terminal.x - half, min(terminal.y1, band[0]), terminal.x + half, max(terminal.y2, band[1]))
         else:
             # along the inner end of the contacts, inside the row
-            low, high = (terminal.y2 - t.M1_WIDTH, terminal.y2) if terminal.row == "n" else (terminal.y1, terminal.y1 + t.M1_WIDTH)
-            bar = (min(x, terminal.x) - half, low, max(x, terminal.x) + half, high)
+            inner = terminal.y2 - t.M1_WIDTH if terminal.row == "n" else terminal.y1
+            bar = (left, inner, right, inner + t.M1_WIDTH)
             if terminal.kind == "pad" or blocked(bar, net, terminals, "contact", terminal.row):
                 raise BuildError(f"{stick.cell}: net {net} can't be joined from column {terminal.index} to its strap in "
                                  f"column {spine} in row {terminal.row}: another net's metal lies between")

@@ -11,16 +11,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kadelo import CELLS_DIR, ROOT, BuildError, cdl
+from kadelo import ROOT, BuildError, cdl, library
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 HEADER = "#%lvsdb-klayout"
 TIMEOUT = 600
 MATCH = db.NetlistCrossReference.Match
-
-
-def library():
-    return sorted(path.parent.name for path in CELLS_DIR.glob("*/netlist.py"))
 
 
 def run(cell, build, folder, deck, python, timeout=TIMEOUT):

@@ -6,15 +6,17 @@ HDL21_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
 RING_LVS_WORKERS ?= 2
+PULSE_PATH_WORKERS ?= 2
 
-CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/netlist.py))))
+# a cell is drawn once it has a stick; cells with a netlist only are sized by the path study
+CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/stick.yaml))))
 CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kadelo_site.lef
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef views test unit signoff probe area ring-lvs pictures clean
+.PHONY: all cdl gds lef views test unit signoff probe area ring-lvs pulse-path pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef
@@ -68,6 +70,14 @@ build/ring_lvs.passed: $(CDL) $(GDS) kadelo/ringlvs.py kadelo/cdl.py $(VENV)/.in
 
 ring-lvs: build/ring_lvs.passed
 
+# the pre-emphasis path study at schematic level over ten corners (doc/pulse_path.rst);
+# it takes about two CPU hours, so it stays out of make test, and a unit test holds
+# the committed report to the inputs it names
+pulse-path: $(HDL21_VENV)/.installed
+	$(HDL21_PY) -m kadelo.pulsepath --workers $(PULSE_PATH_WORKERS)
+	mkdir -p reports
+	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md
+
 # copy the built views and reports over the committed ones, for a commit
 views: all probe area
 	mkdir -p views/cdl views/lef reports
@@ -77,7 +87,8 @@ views: all probe area
 
 test: unit probe ring-lvs signoff
 
-build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF)
+build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF) \
+		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	touch $@
 

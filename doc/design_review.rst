@@ -136,22 +136,27 @@ Cases from the second reading
    * - S2-1
      - No binding row asked that even the fastest code be usable at 6 Gb/s.
        A schematic run of three DLYP_X1 stages with the first review's sizes,
-       a footer under the whole inverter, (``studies/dlyp_chain/run.sh``) gave
-       239.9 ps (rising input) and 255.7 ps (falling input) at code 11, ss
-       1.08 V 125 C, against the 167 ps unit interval, while pulse_width,
-       code_order and pulse_amplitude passed.
+       a footer under the whole inverter, gave 239.9 ps (rising input) and
+       255.7 ps (falling input) at code 11, ss 1.08 V 125 C, against the
+       167 ps unit interval, while pulse_width, code_order and
+       pulse_amplitude passed. That study, with its footer scheme, has been
+       removed from the project.
      - high
      - A locked row, pulse_width_fastest, holds the wider code-11 pulse at
        167 ps at every corner. DLYP_X1 becomes a base inverter with a
        parallel code branch, whose NMOS reaches VSS through one B0 and two B1
        fingers and whose PMOS reaches VDD through the same fingers gated by
-       B0N and B1N, with units of 0.30 and 0.45 um. Code 11 then stays near a
-       plain inverter of the same input capacitance. NAND2_X1 is drawn at X1
-       sizes, and nothing in its drawing depends on them, because the path
-       study may resize it.
-     - open: ``kadelo:spec:pulse_width_fastest`` until the pulse bench
-       (step 2); the pre-emphasis path study (step 1, part 3) and its run on
-       the extracted DLYP_X1 (step 1, part 4)
+       B0N and B1N, with units of 0.30 and 0.45 um. The pre-emphasis path
+       study (``make pulse-path``, doc/pulse_path.rst, the run recorded in
+       reports/pulse_path.md) then sized the path as one circuit. At its
+       shipped sizes the wider code-11 port pulse is 230.1 ps at ss 1.08 V
+       27 C. Every tried design within the architecture's levers that came
+       under 230 ps missed the pattern peak or the code step, and the shortest
+       took 184.7 ps. The row is not met, and the study names the change of
+       structure that comes closest.
+     - open: ``kadelo:spec:pulse_width_fastest``, ``study:pulse_width_150``
+       and ``study:path_architecture`` in signoff/pending; the pulse bench
+       (step 2)
    * - S2-2
      - The pulse rows assume a wire load per net that the routed block must
        not exceed, but nothing compared the two. A long don't-touch pulse net
@@ -196,13 +201,19 @@ Findings of the review of the changed delay cell
        takes 171 to 176 ps at ss, and the falling-edge pulse peaks at 0.75 to
        0.80 of VDD under the 6 Gb/s patterns.
      - high
-     - The chain, the pulse gates and their buffers are sized as one circuit
-       on the buffered bench with the port loads and the patterns, against
-       pulse_width_fastest, pulse_width, pulse_amplitude and code_order
-       together. If no sizing meets them, the architecture changes, never a
-       limit.
-     - open: ``step:pulse_path_study`` (step 1, part 3), then the pulse bench
-       in CI (step 2)
+     - The pre-emphasis path study sized the chain, the pulse gates and their
+       buffers as one circuit on the buffered path with the port loads and
+       the patterns (doc/pulse_path.rst; ``make pulse-path``, the run
+       recorded in reports/pulse_path.md). Its own run of the X1 gates left
+       0 ps pulses (at ff 1.32 V -40 C) and a lowest pattern peak of 0.009 of
+       VDD (at ss 1.08 V -40 C), and the doubled gates of the finding a lowest
+       peak of 0.572 (at ss 1.08 V 27 C).
+       The shipped sizes (NAND2_X2 and NOR2_X2 with two fingers on their
+       stacked side, BUF_X2 of 0.98 and 1.52 um, a smaller DLYP_X1) peak at
+       0.918 of VDD or more at every study corner, but the code-11 pulse
+       stays at 227 to 230 ps at ss.
+     - open: ``study:pulse_width_150`` and ``study:path_architecture`` in
+       signoff/pending, then the pulse bench in CI (step 2)
    * - D-2
      - Under the planted B0 fault the middle stage's step between codes 01 and
        10 never changes sign (+0.17 ps at worst), so spec:code_order catches
@@ -211,12 +222,21 @@ Findings of the review of the changed delay cell
      - medium
      - A locked row, code_order_chain, holds the whole chain's delay in strict
        order after each input edge, and dlyp_b0_finger must fail that row.
+       The path study's planted run at the shipped sizes (reports/pulse_path.md,
+       section "B0 NMOS finger at 0.98 um") puts codes 01 and 10 out of order
+       in the whole chain after a rising din at ss 1.08 V 125 C (0.54 ps) and
+       tt 1.20 V 125 C (0.16 ps), but at fs 1.20 V 125 C they only come
+       closer (0.22 ps). doc/pulse_path.rst lists every corner. The middle
+       stage's step between them stays at 0.33 ps or more.
      - open: ``kadelo:spec:code_order_chain`` and ``fault:dlyp_b0_finger``
        until the dlyp_codes bench and the fault land (step 1, part 6)
    * - D-3
      - The slowest code 11 is at ss 27 C rather than at ss -40 C, so a sizing
        tuned at -40 C can pass there and fail at 27 C.
      - low
-     - Sizing is checked at every ss temperature.
-     - open: the pre-emphasis path study at every ss temperature (step 1,
-       part 3); spec row pulse_width_fastest at all six CI corners (step 2)
+     - Sizing is checked at every ss temperature. The path study runs ss at
+       -40, 27, 125 and 150 C, and at its shipped sizes the wider code-11
+       port pulse is widest at ss 27 C (230.1 ps, against 227.9 ps at -40 C,
+       228.4 ps at 125 C and 227.1 ps at 150 C), as the finding says.
+     - the pre-emphasis path study (``make pulse-path``, reports/pulse_path.md);
+       spec row pulse_width_fastest at all six CI corners (step 2)

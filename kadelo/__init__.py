@@ -7,8 +7,12 @@ CELLS_DIR = ROOT / "cells"
 
 
 def library(folder=CELLS_DIR):
-    """Names of the cells under folder, each a folder with a netlist.py."""
-    return sorted(path.parent.name for path in Path(folder).glob("*/netlist.py"))
+    """Names of the drawn cells under folder, each a folder with a netlist.py and a stick.yaml.
+
+    A cell with a netlist only is sized but not drawn yet, and stands in signoff/pending.
+    """
+    return sorted(path.parent.name for path in Path(folder).glob("*/netlist.py")
+                  if (path.parent / "stick.yaml").is_file())
 
 
 class BuildError(Exception):

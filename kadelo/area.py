@@ -139,13 +139,13 @@ def measure(cell, gds):
 
 
 def drawn_cells(folder):
-    """Cells with a netlist, in the order of KIT_CELLS. A cell without an entry raises BuildError."""
+    """Drawn cells, in the order of KIT_CELLS. A cell without an entry raises BuildError."""
     names = library(folder)
     unknown = [name for name in names if name not in KIT_CELLS]
     if unknown:
         raise BuildError(f"{unknown[0]}: no kit cell is paired with it in kadelo/area.py (KIT_CELLS)")
     if not names:
-        raise BuildError(f"no cell with a netlist.py under {folder}")
+        raise BuildError(f"no drawn cell (netlist.py and stick.yaml) under {folder}")
     order = list(KIT_CELLS)
     return sorted(names, key=order.index)
 

@@ -14,13 +14,14 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-from kadelo import CELLS_DIR, BuildError
+from kadelo import CELLS_DIR, ROOT, BuildError
 
 MODELS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 DIRECTIONS = {h.PortDir.INPUT: "I", h.PortDir.OUTPUT: "O", h.PortDir.INOUT: "B"}
 
 
-def load(cell, folder=CELLS_DIR):
+def load(cell, folder=CELLS_DIR, sizes=None):
+    """The cell's Hdl21 module; with sizes, the module that its sized() gives for them."""
     path = Path(folder) / cell / "netlist.py"
     if not path.is_file():
         raise BuildError(f"{cell}: no netlist at {path}")
@@ -30,7 +31,15 @@ def load(cell, folder=CELLS_DIR):
         spec.loader.exec_module(source)
     except Exception as error:
         raise BuildError(f"{cell}: {path} can't be read: {type(error).__name__}: {error}") from error
-    module = getattr(source, cell, None)
+    if sizes:
+        if not callable(getattr(source, "sized", None)):
+            raise BuildError(f"{cell}: {path} has no sized() to resize it")
+        try:
+            module = source.sized(**sizes)
+        except TypeError as error:
+            raise BuildError(f"{cell}: sized() refuses {sizes}: {error}") from error
+    else:
+        module = getattr(source, cell, None)
     if not isinstance(module, h.Module):
         raise BuildError(f"{cell}: {path} defines no Hdl21 module named {cell}")
     return module
@@ -50,7 +59,7 @@ def cdl(cell, module, source):
     for rail in ("VDD", "VSS"):
         if rail not in names:
             raise BuildError(f"{cell}: no {rail} port")
-    lines = [f"* {cell}, written by kadelo/netlist.py (make cdl) from {source}",
+    lines = [f"* {cell}, written by kadelo/netlist.py from {source}",
              f".SUBCKT {cell} {' '.join(names)}",
              "*.PININFO " + " ".join(f"{port.name}:{DIRECTIONS[port.direction]}" for port in ports)]
     for name, instance in module.instances.items():
@@ -71,11 +80,29 @@ def cdl(cell, module, source):
     return "\n".join(lines) + "\n"
 
 
-def write(cell, out, folder=CELLS_DIR):
-    module = load(cell, folder)
+def cdl_text(cell, folder=CELLS_DIR, sizes=None):
+    """The CDL of a cell, resized by sizes when they are given."""
+    module = load(cell, folder, sizes)
     ihp_hdl21.compile(module)
-    source = f"cells/{cell}/netlist.py"
-    text = cdl(cell, module, source)
+    path = Path(folder).resolve() / cell / "netlist.py"
+    source = str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+    if sizes:
+        source += " with " + ", ".join(f"{name}={value}" for name, value in sorted(sizes.items()))
+    return cdl(cell, module, source)
+
+
+def size(word):
+    name, equals, value = word.partition("=")
+    if not name or not equals:
+        raise argparse.ArgumentTypeError(f"{word} is not name=number")
+    try:
+        return name, float(value) if "." in value else int(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{word} is not name=number") from None
+
+
+def write(cell, out, folder=CELLS_DIR, sizes=None):
+    text = cdl_text(cell, folder, sizes)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
 
@@ -85,9 +112,11 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("out")
     parser.add_argument("--folder", default=CELLS_DIR, help="where the cell folders are")
+    parser.add_argument("--size", type=size, action="append", default=[], metavar="NAME=UM",
+                        help="write the cell that its sized() gives with this width or count")
     args = parser.parse_args(argv)
     try:
-        write(args.cell, args.out, args.folder)
+        write(args.cell, args.out, args.folder, dict(args.size))
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,7 @@ def draw(folder, cell, width, devices=(), height=5460):
     top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Box(0, 0, width, height))
     (folder / "cells" / cell).mkdir(parents=True, exist_ok=True)
     (folder / "cells" / cell / "netlist.py").write_text("")
+    (folder / "cells" / cell / "stick.yaml").write_text("")
     (folder / "gds").mkdir(exist_ok=True)
     layout.write(str(folder / "gds" / f"{cell}.gds"))
 
@@ -99,6 +100,7 @@ def test_missing_gds(tmp_path, kit):
     draw(tmp_path, "FILL1", 480)
     (tmp_path / "cells" / "INV_X1").mkdir()
     (tmp_path / "cells" / "INV_X1" / "netlist.py").write_text("")
+    (tmp_path / "cells" / "INV_X1" / "stick.yaml").write_text("")
     with pytest.raises(BuildError, match="INV_X1: no GDS at"):
         rows(tmp_path, kit)
 

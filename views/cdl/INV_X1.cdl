@@ -1,4 +1,4 @@
-* INV_X1, written by kadelo/netlist.py (make cdl) from cells/INV_X1/netlist.py
+* INV_X1, written by kadelo/netlist.py from cells/INV_X1/netlist.py
 .SUBCKT INV_X1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 Mmn Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u

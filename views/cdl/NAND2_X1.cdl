@@ -1,4 +1,4 @@
-* NAND2_X1, written by kadelo/netlist.py (make cdl) from cells/NAND2_X1/netlist.py
+* NAND2_X1, written by kadelo/netlist.py from cells/NAND2_X1/netlist.py
 .SUBCKT NAND2_X1 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 Mmna Y A x VSS sg13_lv_nmos W=0.74u L=0.13u

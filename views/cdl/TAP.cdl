@@ -1,4 +1,4 @@
-* TAP, written by kadelo/netlist.py (make cdl) from cells/TAP/netlist.py
+* TAP, written by kadelo/netlist.py from cells/TAP/netlist.py
 .SUBCKT TAP VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

@@ -1,4 +1,4 @@
-* TIEHL, written by kadelo/netlist.py (make cdl) from cells/TIEHL/netlist.py
+* TIEHL, written by kadelo/netlist.py from cells/TIEHL/netlist.py
 .SUBCKT TIEHL H L VDD VSS
 *.PININFO H:O L:O VDD:B VSS:B
 Mmn L H VSS VSS sg13_lv_nmos W=0.74u L=0.13u

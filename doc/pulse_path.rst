@@ -1,0 +1,627 @@
+The pre-emphasis path
+=====================
+
+The pre-emphasis path turns each data edge into a short pulse for the output
+stage. The data (din) runs through three DLYP_X1 stages, and the chain's end
+(y3) is the inverted, delayed data. A NAND2 of din and y3 gives a low pulse
+after each rising edge, and a NOR2 of the two gives a high pulse after each
+falling edge. Each pulse lasts about as long as the chain delay, which the
+code on B1 and B0 sets, and each gate drives its port through a BUF_X2.
+
+.. code-block:: text
+
+   in --INV_X2--> din --DLYP_X1--> y1 --DLYP_X1--> y2 --DLYP_X1--> y3
+                   |                                                |
+                   +---------------- A  NAND2_X2  B ----------------+--> rise_g --BUF_X2--> rise_n (20 fF)
+                   +---------------- A  NOR2_X2   B ----------------+--> fall_g --BUF_X2--> fall   (20 fF)
+
+The cells load each other, so we size them together, on one deck that holds
+the whole path with the block's loads. The study is ``make pulse-path``
+(kadelo/pulsepath.py with studies/pulse_path/study.toml). It writes every
+cell's CDL from its Hdl21 netlist through kadelo/netlist.py, the writer that
+makes the library's own CDL views, so the study cannot drift from the cells.
+Its report, reports/pulse_path.md, lists the SHA-256 of every input, and a
+unit test fails when an input has changed since the report was written. Every
+figure below comes from the run recorded in that report.
+
+The bench
+---------
+
+An X2-size inverter (studies/pulse_path/cells/INV_X2, two fingers of the
+INV_X1 devices) stands in for the block's rail-to-rail stage. A 40 ps ramp
+drives it, and it drives din. Each port carries 20 fF of output-stage gate.
+These are the wire loads the study assumes, one per net. The routed block
+must stay under them (the locked row pulse_wire_load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire load (fF)
+   * - din
+     - 4
+   * - y1, y2
+     - 2
+   * - y3
+     - 3
+   * - rise_g, fall_g
+     - 2
+   * - rise_n, fall
+     - 2, plus the 20 fF port
+   * - each net inside a data delay, where a tried design has one
+     - 2
+
+One transient of 6.3 ns holds an isolated rising edge, an isolated falling
+edge, a 010 pattern (din high for one unit interval of 166.7 ps) and a 101
+pattern (din low for one unit interval), each in a window of 1.2 ns, which is
+long enough for code 00 to settle at ss. There is one run for each
+code at each of ten corners: the six CI corners, ff 1.32 V -40 C,
+ss 1.08 V 150 C, sf 1.20 V -40 C and fs 1.20 V 125 C. Each run has its own
+folder and a copy of the kit's ``.spiceinit`` with ``set num_threads=1``.
+ngspice writes the waveforms, and kadelo/pulsepath.py measures them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - chain delay
+     - din at 50 % of VDD to y3 at 50 %, after each isolated din edge
+   * - middle stage delay
+     - y1 to y2 at 50 %, for the rising and the falling y2
+   * - port pulse width
+     - between the 50 % crossings of rise_n after the isolated rising edge,
+       and of fall after the isolated falling edge; a pulse that never
+       crosses 50 % is 0 ps wide
+   * - pattern peak
+     - the deepest rise_n in the 010 window and the highest fall in the 101
+       window, as a share of VDD; this is the pulse that the bit's own edge
+       fires, which the bit's end cuts after one unit interval
+   * - return peak
+     - the other port's pulse in the same window, fired by the bit's end;
+       reported, not a target
+
+The targets are the study's own, set below the locked rows to leave room for
+the drawn cells and the routed wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Limit
+     - Locked row it serves
+   * - wider port pulse at code 11
+     - at most 150 ps
+     - pulse_width_fastest (167 ps)
+   * - narrowest port pulse, every code
+     - at least 20 ps
+     - pulse_width
+   * - lowest pattern peak, every code
+     - at least 0.90 of VDD
+     - pulse_amplitude
+   * - least step of the middle stage between neighbouring codes, both edges
+     - at least 1.2 ps
+     - code_order (1.0 ps)
+   * - least step of the whole chain, after each din edge
+     - above 0 ps
+     - code_order_chain
+
+Two checks hold the measures to the waveforms. One test runs the path at
+tt 1.20 V 27 C, code 11, and measures it with ngspice's own ``meas`` as well;
+the chain delay, the middle stage delay, both widths and both peaks agree
+within 0.2 ps and 0.005 of VDD. A second test simulates three DLYP_X1 alone,
+in a deck of its own with an ideal ramp, and its middle stage delay at
+tt 27 C, code 00, must come within 10 % of the path run's.
+
+Shipped sizes
+-------------
+
+The sizes below are the defaults of each cell's ``sized()`` in
+``cells/CELL/netlist.py``. All lengths are 0.13 um, and each finger is its own
+device in the CDL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - NMOS (um)
+     - PMOS (um)
+   * - DLYP_X1 base pair
+     - 2 x 0.50
+     - 2 x 0.75
+   * - DLYP_X1 branch pair
+     - 2 x 0.40
+     - 2 x 0.60
+   * - DLYP_X1 B0 finger, B1 fingers
+     - 0.30, 2 x 0.30
+     - 0.45, 2 x 0.45
+   * - DLYP_X1 select inverters
+     - 0.30
+     - 0.45
+   * - NAND2_X2, each input
+     - 2 x 0.98
+     - 1.52
+   * - NOR2_X2, each input
+     - 0.98
+     - 2 x 1.52
+   * - BUF_X2 input inverter
+     - 0.98
+     - 1.52
+   * - BUF_X2 output inverter
+     - 2 x 0.98
+     - 2 x 1.52
+
+din goes to pin A of both gates, the input nearest the output in each stack.
+
+The pulse gates use the widest fingers the rows allow, with two on the stacked
+side, because the pattern peaks at ss decide them. With the plan's DLYP_X1, a NAND2 with one 0.98 um NMOS per
+input (the widest single finger) gave a lowest pattern peak of 0.008 of VDD at
+ss, and two fingers 0.554. The smaller DLYP_X1 then lifts it to 0.918.
+Two fingers on the stacked side of a NAND2 or NOR2 put one input's fingers on
+both sides of the other's (B A A B), and the generator, which joins nets in
+Metal1 alone, can't cross them. The pulse gates are therefore cells of their
+own, NAND2_X2 and NOR2_X2, drawn in step 2 once the generator has a Metal2
+jumper. NAND2_X1 keeps its drawn X1 sizes for logic, and NOR2_X1 is its X1
+partner.
+
+DLYP_X1 is smaller than the plan's starting point (2 x 0.74 um base and
+branch). The first stage is the largest load on din, which only an X2 inverter
+drives, and din's edges grow with that load while a one-UI bit at ss has
+little time to spare. A lighter first stage gives a faster din, and with it
+higher pattern peaks at ss. The branch sets the code steps, and 0.40 um keeps
+the least step at ff 1.32 V -40 C at 1.29 ps.
+
+Figures at every corner
+-----------------------
+
+These are the shipped sizes. The chain figures are after a rising din, the
+larger of the two edges. reports/pulse_path.md holds every figure for every
+code and edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chain, code 11 (ps)
+     - Chain, code 00 (ps)
+     - Wider code-11 pulse (ps)
+     - Narrowest pulse (ps)
+     - Widest pulse (ps)
+     - Lowest pattern peak
+     - Middle least step (ps)
+     - Chain least step (ps)
+   * - tt_1p20V_m40C
+     - 129.4
+     - 179.7
+     - 138.0
+     - 133.7
+     - 203.2
+     - 1.041
+     - 1.90
+     - 6.01
+   * - tt_1p20V_27C
+     - 130.6
+     - 182.4
+     - 141.9
+     - 135.6
+     - 208.7
+     - 1.032
+     - 1.95
+     - 6.12
+   * - tt_1p20V_125C
+     - 133.6
+     - 188.4
+     - 146.4
+     - 141.4
+     - 216.7
+     - 1.021
+     - 2.00
+     - 6.44
+   * - ss_1p08V_m40C
+     - 215.8
+     - 297.9
+     - 227.9
+     - 217.7
+     - 334.7
+     - 0.941
+     - 3.16
+     - 9.80
+   * - ss_1p08V_27C
+     - 213.8
+     - 294.6
+     - 230.1
+     - 216.7
+     - 335.1
+     - 0.918
+     - 3.16
+     - 9.74
+   * - ss_1p08V_125C
+     - 209.5
+     - 291.4
+     - 228.4
+     - 217.3
+     - 334.3
+     - 0.921
+     - 3.10
+     - 9.75
+   * - ss_1p08V_150C
+     - 208.2
+     - 290.3
+     - 227.1
+     - 217.5
+     - 333.2
+     - 0.924
+     - 3.07
+     - 9.76
+   * - ff_1p32V_m40C
+     - 84.9
+     - 119.3
+     - 91.5
+     - 89.9
+     - 136.0
+     - 1.028
+     - 1.29
+     - 4.10
+   * - sf_1p20V_m40C
+     - 129.5
+     - 181.1
+     - 136.8
+     - 133.1
+     - 199.3
+     - 1.038
+     - 1.78
+     - 5.95
+   * - fs_1p20V_125C
+     - 132.6
+     - 186.4
+     - 152.7
+     - 138.0
+     - 222.9
+     - 1.011
+     - 2.10
+     - 6.35
+
+Peaks above 1.0 are the overshoot of the port past the rail, which the gate's
+Miller charge makes. Every target holds at every corner but one. The wider
+code-11 pulse is 227 to 230 ps at the four ss corners and 152.7 ps at
+fs 125 C, against 150 ps, and the ss figures are also above the locked
+167 ps. The slowest code 11 is at ss 27 C, as finding D-3 says, although the
+four ss temperatures lie within 3 ps of each other.
+
+What pulls against what
+-----------------------
+
+At ss a pulse is only as short as the chain delay, because gates strong
+enough to give a full pulse pass the whole window that din and y3 open. The
+chain at code 11 takes 208 to 216 ps at ss, so the shipped pulse is about
+230 ps. Three things could make it shorter, and each one costs a target.
+
+* A weaker leading edge in a gate (din on the input nearest the rail, or a
+  weaker stack) shortens the pulse at every corner, but at ss it also cuts the
+  pulse of a one-UI bit. With din on pin B of NAND2_X2 the code-11 pulse at ss
+  falls from 230.1 to 209.9 ps, and the lowest peak from 0.918 to 0.890.
+  With din on pin B of both gates it falls to 189.4 ps, and the peak to
+  0.806.
+* A delay in the gates' data input shortens every pulse by the same time. The
+  smallest the library has, a BUF_X2 or two INV_X1, is two stages, which takes
+  more than the code-11 window leaves at tt and ff, and no code-11 pulse
+  reaches the ports at any corner.
+* A faster chain shrinks the code steps. A stronger base with a weaker branch
+  (2 x 0.98 and 2 x 0.50 um) takes the code-11 pulse at ss from 221.7 ps (the
+  plan's cell with the same gates) to 184.7 ps, but the least step at
+  ff -40 C to 0.81 ps, below the 1.2 ps target, and the lowest peak to
+  0.508.
+
+Tried sizes
+-----------
+
+Each row is one design at all ten corners, and each figure is its worst over
+them, with the corner where a target is missed. The first nine rows keep the
+plan's DLYP_X1 (base and branch of 2 x 0.74 um NMOS and 2 x 1.11 um PMOS) and
+change the gates, the buffers or the data input; "strong gates" are the
+shipped gates and buffers. The DLYP rows pair the shipped gates with the named
+base and branch NMOS fingers (the PMOS are 1.5 times as wide). The two
+"shipped" rows move only din, and the last three change the structure (see
+below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
+0 ps means that no pulse reached the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 12 14 9 8 19
+
+   * - Sizes
+     - Code-11 pulse (ps)
+     - Narrowest pulse (ps)
+     - Lowest peak
+     - Middle step (ps)
+     - Chain step (ps)
+     - Change
+   * - shipped
+     - 230.1 at ss_1p08V_27C
+     - 89.9
+     - 0.918
+     - 1.29
+     - 4.10
+     -
+   * - X1 gates
+     - 91.5
+     - 0.0 at ff_1p32V_m40C
+     - 0.009 at ss_1p08V_m40C
+     - 1.71
+     - 4.77
+     - the plan's starting sizes, X1 gates of INV_X1 strength, BUF_X2 of two INV_X1
+   * - D-1 doubled
+     - 211.3 at ss_1p08V_27C
+     - 78.9
+     - 0.572 at ss_1p08V_27C
+     - 1.70
+     - 5.00
+     - NAND2 NMOS and NOR2 PMOS doubled (design review D-1)
+   * - one NAND2 finger
+     - 204.6 at ss_1p08V_150C
+     - 50.9
+     - 0.008 at ss_1p08V_m40C
+     - 1.72
+     - 5.03
+     - gates and buffers at the widest single fingers of the rows
+   * - strong gates
+     - 221.7 at ss_1p08V_27C
+     - 87.8
+     - 0.554 at ss_1p08V_27C
+     - 1.71
+     - 5.21
+     - NAND2 NMOS in two fingers
+   * - strong gates, BUF_X2 of three fingers
+     - 213.2 at ss_1p08V_m40C
+     - 85.3
+     - 0.299 at ss_1p08V_27C
+     - 1.71
+     - 5.21
+     - three output fingers in each pulse buffer
+   * - strong gates, NAND2 din on B
+     - 204.9 at ss_1p08V_150C
+     - 77.4
+     - 0.327 at ss_1p08V_27C
+     - 1.65
+     - 5.17
+     - din on the NAND2 input nearest VSS
+   * - strong gates, NOR2 PMOS 2 x 1.12
+     - 218.5 at ss_1p08V_27C
+     - 71.1
+     - 0.634 at ss_1p08V_27C
+     - 1.72
+     - 5.12
+     - weaker NOR2 stack
+   * - strong gates, BUF_X2 in the data input
+     - 0.0
+     - 0.0 at ff_1p32V_m40C
+     - 0.002 at ss_1p08V_27C
+     - 1.72
+     - 4.87
+     - a BUF_X2 between din and both gates' data pins
+   * - strong gates, two INV_X1 in the data input
+     - 0.0
+     - 0.0 at ff_1p32V_m40C
+     - 0.001 at ss_1p08V_m40C
+     - 1.72
+     - 5.08
+     - two INV_X1 between din and both gates' data pins
+   * - DLYP 0.98 / 0.50
+     - 184.7 at ss_1p08V_27C
+     - 70.8
+     - 0.508 at ss_1p08V_27C
+     - 0.81 at ff_1p32V_m40C
+     - 2.52
+     - stronger base, weaker branch
+   * - DLYP 0.74 / 0.50
+     - 205.5 at ss_1p08V_27C
+     - 79.9
+     - 0.765 at ss_1p08V_27C
+     - 1.11 at ff_1p32V_m40C
+     - 3.45
+     - weaker branch
+   * - DLYP 0.64 / 0.60
+     - 223.5 at ss_1p08V_27C
+     - 88.0
+     - 0.780 at ss_1p08V_27C
+     - 1.58
+     - 4.89
+     - smaller cell
+   * - DLYP 0.60 / 0.45
+     - 218.7 at ss_1p08V_27C
+     - 85.3
+     - 0.865 at ss_1p08V_27C
+     - 1.23
+     - 3.85
+     - smaller cell
+   * - DLYP 0.50 / 0.45
+     - 233.1 at ss_1p08V_27C
+     - 91.4
+     - 0.909
+     - 1.48
+     - 4.65
+     - smaller cell
+   * - DLYP 0.40 / 0.40
+     - 247.5 at ss_1p08V_27C
+     - 97.4
+     - 0.946
+     - 1.60
+     - 5.10
+     - smaller cell
+   * - shipped, NAND2 din on B
+     - 209.9 at ss_1p08V_m40C
+     - 78.2
+     - 0.890 at ss_1p08V_27C
+     - 1.25
+     - 4.05
+     - the shipped sizes, din on the NAND2 input nearest VSS
+   * - shipped, both gates din on B
+     - 189.4 at ss_1p08V_27C
+     - 70.7
+     - 0.806 at ss_1p08V_27C
+     - 1.24
+     - 3.98
+     - the shipped sizes, din on the stack input nearest the rail in both gates
+   * - INV_X1 first
+     - 265.7 at ss_1p08V_27C
+     - 109.2
+     - 0.986
+     - 1.10 at ff_1p32V_m40C
+     - 2.77
+     - structure: INV_X1 as the chain's first stage, two DLYP_X1 after it
+   * - INV_X1 first, BUF_X2 data delay
+     - 149.4
+     - 57.7
+     - 0.862 at fs_1p20V_125C
+     - 1.26
+     - 2.78
+     - structure: as INV_X1 first, with a BUF_X2 in the data input
+   * - INV_X1 first, BUF_X2 data delay, NOR2 NMOS 0.86
+     - 158.0 at ss_1p08V_m40C
+     - 57.9
+     - 0.907
+     - 1.26
+     - 2.78
+     - structure: as above, weaker NOR2 NMOS
+
+The trade inside the architecture's levers runs along the DLYP_X1 size.
+From 2 x 0.50 to 2 x 0.60 um of base (branch 2 x 0.45 um) the code-11 pulse at
+ss falls by 14.4 ps and the lowest peak there by 0.044, about 7 ps for each
+0.02 of VDD. Every tried design with a code-11 pulse under 230 ps misses the
+pattern peak or the code step, and the shortest, 184.7 ps, is still 35 ps
+over the 150 ps target. Among the designs that meet every other target, the
+shipped one has the shortest code-11 pulse.
+
+A change of structure
+---------------------
+
+Two tried designs leave the plan's structure. With INV_X1 as the chain's first
+stage, din carries one small inverter instead of a DLYP_X1, and the lowest
+pattern peak is 0.986 although the chain is slower. A BUF_X2 in both gates'
+data input then shortens every pulse by the buffer's delay, which din, now
+sharp, keeps short enough at tt and ff. With a DLYP_X1 of 2 x 0.84 um (base
+and branch) the code-11 pulse is at most 149.4 ps, and the lowest peak is
+0.862 at fs 125 C. With the NOR2 NMOS at 0.86 um every peak reaches 0.907, and
+the wider code-11 pulse grows to 158.0 ps at ss -40 C. A weaker NOR2 NMOS
+slows the trailing edge of the falling-edge pulse, which lifts its peak at fs
+125 C and widens it at ss, so the two pull against each other by about 9 ps
+for 0.045 of VDD.
+
+The structure has two programmable stages instead of three, so its code span
+shrinks. After a rising din only the last stage's output falls through the
+B0 NMOS finger, while the middle stage's rising output keeps its full step,
+so the planted B0 fault can no longer swap codes 01 and 10 in the whole chain
+after a rising din. These designs were not run with the planted finger. The
+plan's owners decide whether the architecture takes this change
+(``study:path_architecture`` in signoff/pending).
+
+The planted B0 finger
+---------------------
+
+The planted fault dlyp_b0_finger widens the one B0 NMOS footer finger of
+every DLYP_X1 to a full device row (0.98 um), past the two B1 fingers
+(2 x 0.30 um). The study runs it at the shipped sizes. The table gives the
+delay of code 01 less that of code 10, so a negative chain figure means that
+the two codes changed places in the whole chain after a rising din.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chain, shipped (ps)
+     - Chain, planted (ps)
+     - Codes 01 and 10
+     - Middle, out rise, planted (ps)
+     - Middle, out fall, planted (ps)
+   * - tt_1p20V_m40C
+     - 11.76
+     - 0.21
+     - closer
+     - 1.13
+     - 0.73
+   * - tt_1p20V_27C
+     - 12.03
+     - 0.19
+     - closer
+     - 1.23
+     - 0.63
+   * - tt_1p20V_125C
+     - 12.65
+     - -0.16
+     - swap
+     - 1.31
+     - 0.38
+   * - ss_1p08V_m40C
+     - 19.04
+     - -0.37
+     - swap
+     - 1.41
+     - 1.33
+   * - ss_1p08V_27C
+     - 19.02
+     - -0.17
+     - swap
+     - 1.57
+     - 1.24
+   * - ss_1p08V_125C
+     - 19.11
+     - -0.54
+     - swap
+     - 1.59
+     - 0.87
+   * - ff_1p32V_m40C
+     - 8.01
+     - 0.12
+     - closer
+     - 0.88
+     - 0.33
+   * - ss_1p08V_150C
+     - 19.14
+     - -0.71
+     - swap
+     - 1.58
+     - 0.74
+   * - sf_1p20V_m40C
+     - 12.12
+     - -0.50
+     - swap
+     - 0.89
+     - 0.55
+   * - fs_1p20V_125C
+     - 12.40
+     - 0.22
+     - closer
+     - 1.50
+     - 0.36
+
+The codes change places at ss at every temperature (by 0.17 to 0.71 ps), at
+tt 125 C (0.16 ps) and at sf -40 C (0.50 ps). At tt -40 C, tt 27 C,
+ff -40 C and fs 125 C they only come closer, from 8 to 12 ps apart down to
+0.12 to 0.22 ps. After a rising din the first and last stages' outputs fall
+through the widened NMOS finger, and the middle stage's rising output keeps
+its full step, so the middle stage never changes sign (0.33 ps at least) and
+the fault shows only in the whole chain, as finding D-2 expects. At fs 125 C,
+where the PMOS are slow and the NMOS fast, the swap of the first and last
+stages does not outweigh the middle stage's step.
+
+One-UI bits at ss
+-----------------
+
+At ss the chain does not pass a one-UI high bit at any code. Each stage takes
+62 to 91 ps there, and each output turns back before it has settled, so the
+bit fades on its way to y3. The falling-edge pulse at the end of a 010 bit then
+peaks at 0.000 to 0.008 of VDD. A one-UI low bit passes better at codes 10 and
+11, and at codes 00 and 01 the rising-edge pulse at its end peaks at 0.32 to
+0.80 of VDD. No locked row measures these return pulses, because
+pulse_amplitude takes the pulse of the bit's own edge. They stand in
+signoff/pending as ``study:one_ui_bit_at_ss``.
+
+What the study leaves out
+-------------------------
+
+The study is at schematic level. Each finger is a device of its own, so the
+kit's model gives it full, unshared source and drain areas, where the drawn
+cells share diffusion between fingers. The wire loads are assumed, not
+extracted, and the block's routed loads are compared with them only in step 2.
+DLYP_X1 is sized again on its extracted netlist in step 1, part 4, and that
+run, not this one, sets the sizes it ships with.

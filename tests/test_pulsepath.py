@@ -448,3 +448,23 @@ def test_case_netlists_are_current(tmp_path, cases, cell):
     assert run.returncode == 0, run.stderr
     assert (tmp_path / f"{cell}.cdl").read_text() == (cases / "pulse_path" / f"{cell}.cdl").read_text(), \
         f"tests/cases/pulse_path/{cell}.cdl is stale; write it again with kadelo/netlist.py"
+
+
+@pytest.mark.parametrize("first, last", [(19.5, 25.0), (25.0, 19.5)])
+def test_narrowest_pulse_in_either_order(first, last):
+    found = results({(pp.CORNERS[0].name, "11"): {"width_rise_n_ps": first},
+                     (pp.CORNERS[-1].name, "11"): {"width_fall_ps": last}})
+    worst = pp.summary(found)[1]["width_min_ps"]
+    assert worst["value"] == 19.5
+    assert worst["corner"] == (pp.CORNERS[0] if first < last else pp.CORNERS[-1]).name
+    assert not worst["met"]
+
+
+@pytest.mark.parametrize("first, last", [(1.1, 1.4), (1.4, 1.1)])
+def test_middle_step_in_either_order(first, last):
+    # code 10 sits this far above code 11 on the rising output edge at the first and last corner
+    found = results({(pp.CORNERS[0].name, "10"): {"middle_rise_ps": 30.0 + first},
+                     (pp.CORNERS[-1].name, "10"): {"middle_rise_ps": 30.0 + last}})
+    worst = pp.summary(found)[1]["step_min_ps"]
+    assert worst["value"] == pytest.approx(1.1)
+    assert worst["corner"] == (pp.CORNERS[0] if first < last else pp.CORNERS[-1]).name

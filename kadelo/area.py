@@ -10,7 +10,7 @@ import klayout.db as db
 
 from kadelo import CELLS_DIR, ROOT, BuildError, library
 from kadelo import template as t
-from kadelo.layout import LAYERS
+from kadelo.layout import LAYERS, read_cell
 from kadelo.template import nm
 
 KIT_LEF_NAME = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
@@ -109,19 +109,7 @@ def kit_sizes(path):
 
 def measure(cell, gds):
     """Width and device Activ span of a drawn cell, in nm."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise BuildError(f"{cell}: no GDS at {gds}; run make gds")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise BuildError(f"{cell}: {gds} can't be read: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise BuildError(f"{cell}: {gds} holds no cell {cell}")
-    if layout.dbu != 0.001:
-        raise BuildError(f"{cell}: {gds} has a database unit of {layout.dbu} um, not 0.001")
+    layout, top = read_cell(cell, gds)
 
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()
     if boundary.empty():

@@ -20,6 +20,24 @@ ROW_SIDE = {"n": "top", "p": "bottom"}     # each device row is aligned to its g
 RAIL_OF_ROW = {"n": "VSS", "p": "VDD"}
 
 
+def read_cell(cell, gds):
+    """The layout and top cell of a drawn cell's GDS, at the 1 nm grid it is drawn on."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise BuildError(f"{cell}: no GDS at {gds}; run make gds")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise BuildError(f"{cell}: {gds} can't be read: {error}") from error
+    top = layout.cell(cell)
+    if top is None:
+        raise BuildError(f"{cell}: {gds} holds no cell {cell}")
+    if layout.dbu != 0.001:
+        raise BuildError(f"{cell}: {gds} has a database unit of {layout.dbu} um, not 0.001")
+    return layout, top
+
+
 def pad_band(name):
     """The gate pad band of device row n or p."""
     return {"n": t.NMOS_GATE_PADS, "p": t.PMOS_GATE_PADS}[name]

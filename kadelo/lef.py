@@ -8,7 +8,7 @@ import klayout.db as db
 
 from kadelo import BuildError, cdl
 from kadelo import template as t
-from kadelo.layout import LAYERS
+from kadelo.layout import LAYERS, read_cell
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -39,13 +39,7 @@ def site():
 
 def macro(cell, gds, cdl_path):
     netlist = cdl.read(cdl_path, cell)
-    if not Path(gds).is_file():
-        raise BuildError(f"{cell}: no GDS at {gds}; run make gds")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise BuildError(f"{cell}: {gds} holds no cell {cell}")
+    layout, top = read_cell(cell, gds)
     metal = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal1"])))
     pins = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal1.pin"])))
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"]))).bbox()

@@ -146,3 +146,26 @@ def test_narrow_gate_beside_a_wider_device(tmp_path, cases):
     assert field.count() == 1 and activ.count() == 1
     assert field.separation_check(activ, space).is_empty()
     assert not field.separation_check(activ, space + 1).is_empty()
+
+
+def test_read_cell(tmp_path):
+    drawn = db.Layout()
+    drawn.dbu = 0.001
+    drawn.create_cell("INV_X1")
+    drawn.write(str(tmp_path / "INV_X1.gds"))
+    found, top = layout.read_cell("INV_X1", tmp_path / "INV_X1.gds")
+    assert top.name == "INV_X1" and found.dbu == 0.001
+
+    with pytest.raises(BuildError, match="TAP: .* holds no cell TAP"):
+        layout.read_cell("TAP", tmp_path / "INV_X1.gds")
+    with pytest.raises(BuildError, match="INV_X1: no GDS at"):
+        layout.read_cell("INV_X1", tmp_path / "none.gds")
+    (tmp_path / "garbled.gds").write_bytes(b"not a stream file")
+    with pytest.raises(BuildError, match="INV_X1: .*garbled.gds can't be read"):
+        layout.read_cell("INV_X1", tmp_path / "garbled.gds")
+    coarse = db.Layout()
+    coarse.dbu = 0.005
+    coarse.create_cell("INV_X1")
+    coarse.write(str(tmp_path / "coarse.gds"))
+    with pytest.raises(BuildError, match="database unit of 0.005 um, not 0.001"):
+        layout.read_cell("INV_X1", tmp_path / "coarse.gds")

@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from kadelo import CELLS_DIR, ROOT, BuildError, layout, template
+from kadelo import ROOT, BuildError, layout, library, template
 from kadelo.template import nm
 
-CELLS = sorted(path.parent.name for path in CELLS_DIR.glob("*/stick.yaml"))
+CELLS = library()
 
 
 def test_every_number_on_the_grid():

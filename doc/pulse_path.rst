@@ -174,9 +174,10 @@ the least step at ff 1.32 V -40 C at 1.29 ps.
 Figures at every corner
 -----------------------
 
-These are the shipped sizes. The chain figures are after a rising din, the
-larger of the two edges. reports/pulse_path.md holds every figure for every
-code and edge.
+These are the shipped sizes, as in the table "Every corner" of
+reports/pulse_path.md, which also gives the lowest return peak. The chain
+figures are after a rising din, the larger of the two edges. The report holds
+every figure for every code and edge.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +306,9 @@ chain at code 11 takes 208 to 216 ps at ss, so the shipped pulse is about
 * A delay in the gates' data input shortens every pulse by the same time. The
   smallest the library has, a BUF_X2 or two INV_X1, is two stages, which takes
   more than the code-11 window leaves at tt and ff, and no code-11 pulse
-  reaches the ports at any corner.
+  reaches the ports at any corner. A BUF_X2 in the NAND2 data input alone, as
+  the plan words this lever, removes the rising-edge pulses in the same way and
+  leaves the falling-edge pulse at 211.2 ps.
 * A faster chain shrinks the code steps. A stronger base with a weaker branch
   (2 x 0.98 and 2 x 0.50 um) takes the code-11 pulse at ss from 221.7 ps (the
   plan's cell with the same gates) to 184.7 ps, but the least step at
@@ -316,13 +319,13 @@ Tried sizes
 -----------
 
 Each row is one design at all ten corners, and each figure is its worst over
-them, with the corner where a target is missed. The first nine rows keep the
-plan's DLYP_X1 (base and branch of 2 x 0.74 um NMOS and 2 x 1.11 um PMOS) and
-change the gates, the buffers or the data input; "strong gates" are the
-shipped gates and buffers. The DLYP rows pair the shipped gates with the named
-base and branch NMOS fingers (the PMOS are 1.5 times as wide). The two
-"shipped" rows move only din, and the last three change the structure (see
-below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
+them, with the corner where a target is missed. The first row is the shipped
+design. The next ten keep the plan's DLYP_X1 (base and branch of 2 x 0.74 um
+NMOS and 2 x 1.11 um PMOS) and change the gates, the buffers or the data
+input. "Strong gates" are the shipped gates and buffers. The DLYP rows pair the
+shipped gates with the named base and branch NMOS fingers (the PMOS are 1.5
+times as wide). The two rows named "shipped, ..." move only din, and the last
+three change the structure (see below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
 0 ps means that no pulse reached the port.
 
 .. list-table::
@@ -399,6 +402,13 @@ below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
      - 1.72
      - 4.87
      - a BUF_X2 between din and both gates' data pins
+   * - strong gates, BUF_X2 in the NAND2 data input
+     - 211.2 at ss_1p08V_150C
+     - 0.0 at ff_1p32V_m40C
+     - 0.006 at ss_1p08V_m40C
+     - 1.72
+     - 4.93
+     - a BUF_X2 between din and the NAND2 data pin only
    * - strong gates, two INV_X1 in the data input
      - 0.0
      - 0.0 at ff_1p32V_m40C

@@ -489,6 +489,20 @@ def corner_table(corner, codes):
     return lines
 
 
+def summary_table(results, per_corner, corners=CORNERS):
+    """One line for each corner: the chain at codes 11 and 00 after a rising din, and each target's figure."""
+    lines = ["| Corner | Chain, code 11 (ps) | Chain, code 00 (ps) | Wider code-11 pulse (ps) | Narrowest pulse (ps) "
+             "| Widest pulse (ps) | Lowest pattern peak | Lowest return peak | Middle least step (ps) "
+             "| Chain least step (ps) |", "|" + " --- |" * 10]
+    for corner in corners:
+        codes, entry = results[corner.name], per_corner[corner.name]
+        lines.append(f"| {corner.name} | {codes['11']['chain_rise_ps']:.1f} | {codes['00']['chain_rise_ps']:.1f} "
+                     f"| {entry['fastest_width_ps']:.1f} | {entry['width_min_ps']:.1f} | {entry['width_max_ps']:.1f} "
+                     f"| {entry['peak_min_ratio']:.3f} | {entry['return_min_ratio']:.3f} | {entry['step_min_ps']:.2f} "
+                     f"| {entry['chain_step_min_ps']:.2f} |")
+    return lines
+
+
 def format_value(figure, value):
     return f"{value:.3f}" if figure.endswith("ratio") else f"{value:.2f}" if figure.startswith(("step", "chain")) else f"{value:.1f}"
 
@@ -654,7 +668,8 @@ def write_report(found, path, inputs):
         entry, results, per_corner, worst = found["shipped"][0]
         lines += ["## Shipped design", "",
                   f"din drives pin {entry.nand_din} of NAND2_X2 and pin {entry.nor_din} of NOR2_X2, and the chain is "
-                  f"{', '.join(entry.chain)}.", "", *sizes_table(path.parent / "shipped"), "", *targets_table(worst), ""]
+                  f"{', '.join(entry.chain)}.", "", *sizes_table(path.parent / "shipped"), "", *targets_table(worst), "",
+                  "### Every corner", "", *summary_table(results, per_corner), ""]
         for corner in CORNERS:
             lines += corner_table(corner, results[corner.name]) + [""]
     if "planted" in found and "shipped" in found:

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,3 +12,16 @@ sys.path.insert(0, str(ROOT))
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture
+def write_cdl():
+    """Runs kadelo/netlist.py in the Hdl21 environment, as make does."""
+    python = ROOT / ".venv-hdl21" / "bin" / "python"
+    if not python.is_file():
+        pytest.fail(f"no Hdl21 environment at {python}; run make first")
+
+    def write(cell, out, *options):
+        return subprocess.run([str(python), "-m", "kadelo.netlist", cell, str(out), *options],
+                              cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return write

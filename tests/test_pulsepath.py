@@ -435,16 +435,10 @@ def test_middle_stage_in_a_deck_of_its_own(tmp_path, cases):
 
 
 @pytest.mark.parametrize("cell", [*pp.PATH_CELLS, pp.DRIVER, "INV_X1"])
-def test_case_netlists_are_current(tmp_path, cases, cell):
+def test_case_netlists_are_current(tmp_path, cases, write_cdl, cell):
     """The CDL cases of these tests must equal what the cells' netlists give now."""
-    import subprocess
-
-    python = pp.ROOT / ".venv-hdl21" / "bin" / "python"
-    if not python.is_file():
-        pytest.fail(f"no Hdl21 environment at {python}; run make first")
     folder = pp.DRIVER_DIR if cell == pp.DRIVER else pp.ROOT / "cells"
-    run = subprocess.run([str(python), "-m", "kadelo.netlist", cell, str(tmp_path / f"{cell}.cdl"), "--folder", str(folder)],
-                         cwd=pp.ROOT, capture_output=True, text=True, timeout=120)
+    run = write_cdl(cell, tmp_path / f"{cell}.cdl", "--folder", folder)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / f"{cell}.cdl").read_text() == (cases / "pulse_path" / f"{cell}.cdl").read_text(), \
         f"tests/cases/pulse_path/{cell}.cdl is stale; write it again with kadelo/netlist.py"
@@ -468,3 +462,10 @@ def test_middle_step_in_either_order(first, last):
     worst = pp.summary(found)[1]["step_min_ps"]
     assert worst["value"] == pytest.approx(1.1)
     assert worst["corner"] == (pp.CORNERS[0] if first < last else pp.CORNERS[-1]).name
+
+
+def test_summary_table_has_every_corner():
+    found = results()
+    lines = pp.summary_table(found, pp.summary(found)[0])
+    assert len(lines) == 2 + len(pp.CORNERS)
+    assert lines[2].startswith("| tt_1p20V_m40C | 100.0 | 130.0 | 80.0 | 75.0 | 110.0 | 1.000 | 1.000 | 3.33 | 10.00 |")

@@ -10,11 +10,11 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, at schematic
 | cells/BUF_X2/netlist.py | 3067f9398ac16af7 |
 | cells/INV_X1/netlist.py | 4d4437c61f949703 |
 | studies/pulse_path/cells/INV_X2/netlist.py | 482bd6767a6b43e4 |
-| studies/pulse_path/study.toml | a0419dee4beb22cd |
+| studies/pulse_path/study.toml | 1f07e910318b4c6f |
 | kadelo/devices.py | 75fc98552af104a9 |
 | kadelo/netlist.py | 0dec9d3fb841e030 |
 | kadelo/cdl.py | 153f0fa9bf7be783 |
-| kadelo/pulsepath.py | 7151a1926d28ff8e |
+| kadelo/pulsepath.py | 6b2acb74115ff20c |
 
 ## Shipped design
 
@@ -70,6 +70,21 @@ din drives pin A of NAND2_X2 and pin A of NOR2_X2, and the chain is DLYP_X1, DLY
 | lowest pattern peak | at least 0.9 of VDD | 0.918 | ss_1p08V_27C | yes |
 | middle-stage least step | at least 1.2 ps | 1.29 | ff_1p32V_m40C | yes |
 | chain least step | above 0 ps | 4.10 | ff_1p32V_m40C | yes |
+
+### Every corner
+
+| Corner | Chain, code 11 (ps) | Chain, code 00 (ps) | Wider code-11 pulse (ps) | Narrowest pulse (ps) | Widest pulse (ps) | Lowest pattern peak | Lowest return peak | Middle least step (ps) | Chain least step (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_1p20V_m40C | 129.4 | 179.7 | 138.0 | 133.7 | 203.2 | 1.041 | 1.037 | 1.90 | 6.01 |
+| tt_1p20V_27C | 130.6 | 182.4 | 141.9 | 135.6 | 208.7 | 1.032 | 1.027 | 1.95 | 6.12 |
+| tt_1p20V_125C | 133.6 | 188.4 | 146.4 | 141.4 | 216.7 | 1.021 | 1.015 | 2.00 | 6.44 |
+| ss_1p08V_m40C | 215.8 | 297.9 | 227.9 | 217.7 | 334.7 | 0.941 | 0.000 | 3.16 | 9.80 |
+| ss_1p08V_27C | 213.8 | 294.6 | 230.1 | 216.7 | 335.1 | 0.918 | 0.000 | 3.16 | 9.74 |
+| ss_1p08V_125C | 209.5 | 291.4 | 228.4 | 217.3 | 334.3 | 0.921 | 0.000 | 3.10 | 9.75 |
+| ff_1p32V_m40C | 84.9 | 119.3 | 91.5 | 89.9 | 136.0 | 1.028 | 1.028 | 1.29 | 4.10 |
+| ss_1p08V_150C | 208.2 | 290.3 | 227.1 | 217.5 | 333.2 | 0.924 | 0.000 | 3.07 | 9.76 |
+| sf_1p20V_m40C | 129.5 | 181.1 | 136.8 | 133.1 | 199.3 | 1.038 | 1.035 | 1.78 | 5.95 |
+| fs_1p20V_125C | 132.6 | 186.4 | 152.7 | 138.0 | 222.9 | 1.011 | 0.981 | 2.10 | 6.35 |
 
 ### tt_1p20V_m40C
 
@@ -193,6 +208,7 @@ Each figure is the worst over the ten corners.
 | strong gates, NAND2 din on B | 204.9, miss at ss_1p08V_150C | 77.4 | 0.327, miss at ss_1p08V_27C | 1.65 | 5.17 | din on the NAND2 input nearest VSS |
 | strong gates, NOR2 PMOS 2 x 1.12 | 218.5, miss at ss_1p08V_27C | 71.1 | 0.634, miss at ss_1p08V_27C | 1.72 | 5.12 | weaker NOR2 stack |
 | strong gates, BUF_X2 in the data input | 0.0 | 0.0, miss at ff_1p32V_m40C | 0.002, miss at ss_1p08V_27C | 1.72 | 4.87 | a BUF_X2 between din and both gates' data pins |
+| strong gates, BUF_X2 in the NAND2 data input | 211.2, miss at ss_1p08V_150C | 0.0, miss at ff_1p32V_m40C | 0.006, miss at ss_1p08V_m40C | 1.72 | 4.93 | a BUF_X2 between din and the NAND2 data pin only |
 | strong gates, two INV_X1 in the data input | 0.0 | 0.0, miss at ff_1p32V_m40C | 0.001, miss at ss_1p08V_m40C | 1.72 | 5.08 | two INV_X1 between din and both gates' data pins |
 | DLYP 0.98 / 0.50 | 184.7, miss at ss_1p08V_27C | 70.8 | 0.508, miss at ss_1p08V_27C | 0.81, miss at ff_1p32V_m40C | 2.52 | stronger base, weaker branch |
 | DLYP 0.74 / 0.50 | 205.5, miss at ss_1p08V_27C | 79.9 | 0.765, miss at ss_1p08V_27C | 1.11, miss at ff_1p32V_m40C | 3.45 | weaker branch |

@@ -50,7 +50,7 @@ build/lef/kadelo_site.lef: kadelo/lef.py kadelo/template.py $(VENV)/.installed
 doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
 	$(PY) -m kadelo.picture $* $< $@
 
-pictures: doc/pictures/INV_X1.png doc/pictures/NAND2_X1.png
+pictures: doc/pictures/INV_X1.png doc/pictures/NAND2_X1.png doc/pictures/DLYP_X1.png
 
 build/probe/template_probe.md: $(GENERATOR) kadelo/probe.py $(VENV)/.installed
 	$(PY) -m kadelo.probe
@@ -70,10 +70,12 @@ build/ring_lvs.passed: $(CDL) $(GDS) kadelo/ringlvs.py kadelo/cdl.py $(VENV)/.in
 
 ring-lvs: build/ring_lvs.passed
 
-# the pre-emphasis path study at schematic level over ten corners (doc/pulse_path.rst);
+# the pre-emphasis path study over ten corners, at schematic level and with DLYP_X1 as
+# signoff extracts it (doc/pulse_path.rst);
 # it takes about two CPU hours, so it stays out of make test, and a unit test holds
 # the committed report to the inputs it names
-pulse-path: $(HDL21_VENV)/.installed
+pulse-path: $(HDL21_VENV)/.installed build/gds/DLYP_X1.gds build/cdl/DLYP_X1.cdl
+	signoff extract signoff/kadelo.toml DLYP_X1
 	$(HDL21_PY) -m kadelo.pulsepath --workers $(PULSE_PATH_WORKERS)
 	mkdir -p reports
 	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md

@@ -148,12 +148,14 @@ Cases from the second reading
        fingers and whose PMOS reaches VDD through the same fingers gated by
        B0N and B1N, with units of 0.30 and 0.45 um. The pre-emphasis path
        study (``make pulse-path``, doc/pulse_path.rst, the run recorded in
-       reports/pulse_path.md) then sized the path as one circuit. At its
-       shipped sizes the wider code-11 port pulse is 230.1 ps at ss 1.08 V
-       27 C. Every tried design within the architecture's levers that came
-       under 230 ps missed the pattern peak or the code step, and the shortest
-       took 184.7 ps. The row is not met, and the study names the change of
-       structure that comes closest.
+       reports/pulse_path.md) then sized the path as one circuit, and DLYP_X1
+       again on its extracted netlist. At the shipped sizes the wider code-11
+       port pulse is 229.3 ps at ss 1.08 V 27 C at schematic level and
+       210.3 ps with the drawn DLYP_X1. No tried design within the
+       architecture's levers meets the other targets with a shorter pulse on
+       the drawn cell, and the shortest of any took 184.7 ps at schematic
+       level. The row is not met, and the study names the change of structure
+       that comes closest.
      - open: ``kadelo:spec:pulse_width_fastest``, ``study:pulse_width_150``
        and ``study:path_architecture`` in signoff/pending; the pulse bench
        (step 2)
@@ -210,8 +212,9 @@ Findings of the review of the changed delay cell
        peak of 0.572 (at ss 1.08 V 27 C).
        The shipped sizes (NAND2_X2 and NOR2_X2 with two fingers on their
        stacked side, BUF_X2 of 0.98 and 1.52 um, a smaller DLYP_X1) peak at
-       0.918 of VDD or more at every study corner, but the code-11 pulse
-       stays at 227 to 230 ps at ss.
+       0.928 of VDD or more at every study corner (0.917 with the drawn
+       DLYP_X1), but the code-11 pulse stays at 227 to 229 ps at ss (208 to
+       210 ps drawn).
      - open: ``study:pulse_width_150`` and ``study:path_architecture`` in
        signoff/pending, then the pulse bench in CI (step 2)
    * - D-2
@@ -222,12 +225,14 @@ Findings of the review of the changed delay cell
      - medium
      - A locked row, code_order_chain, holds the whole chain's delay in strict
        order after each input edge, and dlyp_b0_finger must fail that row.
-       The path study's planted run at the shipped sizes (reports/pulse_path.md,
-       section "B0 NMOS finger at 0.98 um") puts codes 01 and 10 out of order
-       in the whole chain after a rising din at ss 1.08 V 125 C (0.54 ps) and
-       tt 1.20 V 125 C (0.16 ps), but at fs 1.20 V 125 C they only come
-       closer (0.22 ps). doc/pulse_path.rst lists every corner. The middle
-       stage's step between them stays at 0.33 ps or more.
+       The path study's planted run at the shipped sizes, at schematic level
+       (reports/pulse_path.md, section "B0 NMOS finger at 0.98 um"), puts
+       codes 01 and 10 out of order in the whole chain after a rising din at
+       ss 1.08 V 125 C (0.30 ps), but at tt 1.20 V 125 C (0.03 ps) and
+       fs 1.20 V 125 C (0.52 ps) they only come closer. doc/pulse_path.rst
+       lists every corner, and an exploratory run on the extracted cell that
+       swaps at tt 125 C too. The middle stage's step between them stays at
+       0.43 ps or more.
      - open: ``kadelo:spec:code_order_chain`` and ``fault:dlyp_b0_finger``
        until the dlyp_codes bench and the fault land (step 1, part 6)
    * - D-3
@@ -236,7 +241,8 @@ Findings of the review of the changed delay cell
      - low
      - Sizing is checked at every ss temperature. The path study runs ss at
        -40, 27, 125 and 150 C, and at its shipped sizes the wider code-11
-       port pulse is widest at ss 27 C (230.1 ps, against 227.9 ps at -40 C,
-       228.4 ps at 125 C and 227.1 ps at 150 C), as the finding says.
+       port pulse is widest at ss 27 C (229.3 ps at schematic level, against
+       226.6 ps at -40 C, 228.7 ps at 125 C and 227.7 ps at 150 C, and
+       210.3 ps with the drawn DLYP_X1), as the finding says.
      - the pre-emphasis path study (``make pulse-path``, reports/pulse_path.md);
        spec row pulse_width_fastest at all six CI corners (step 2)

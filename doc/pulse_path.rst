@@ -20,9 +20,13 @@ the whole path with the block's loads. The study is ``make pulse-path``
 (kadelo/pulsepath.py with studies/pulse_path/study.toml). It writes every
 cell's CDL from its Hdl21 netlist through kadelo/netlist.py, the writer that
 makes the library's own CDL views, so the study cannot drift from the cells.
-Its report, reports/pulse_path.md, lists the SHA-256 of every input, and a
-unit test fails when an input has changed since the report was written. Every
-figure below comes from the run recorded in that report.
+It runs the path twice: at schematic level, and with DLYP_X1 as ``signoff
+extract`` writes it from the drawn layout (build/extracted/DLYP_X1.spice), which
+``make pulse-path`` extracts first. Its report, reports/pulse_path.md, lists the
+SHA-256 of every input, the layout's sources among them, and of the extracted
+netlist, and a unit test fails when an input has changed since the report was
+written. Every figure below comes from the run recorded in that report, except
+where a paragraph names an exploratory run.
 
 The bench
 ---------
@@ -127,11 +131,11 @@ device in the CDL.
      - NMOS (um)
      - PMOS (um)
    * - DLYP_X1 base pair
-     - 2 x 0.50
-     - 2 x 0.75
+     - 0.86
+     - 1.29
    * - DLYP_X1 branch pair
-     - 2 x 0.40
-     - 2 x 0.60
+     - 0.80
+     - 1.20
    * - DLYP_X1 B0 finger, B1 fingers
      - 0.30, 2 x 0.30
      - 0.45, 2 x 0.45
@@ -168,14 +172,60 @@ DLYP_X1 is smaller than the plan's starting point (2 x 0.74 um base and
 branch). The first stage is the largest load on din, which only an X2 inverter
 drives, and din's edges grow with that load while a one-UI bit at ss has
 little time to spare. A lighter first stage gives a faster din, and with it
-higher pattern peaks at ss. The branch sets the code steps, and 0.40 um keeps
-the least step at ff 1.32 V -40 C at 1.29 ps.
+higher pattern peaks at ss. The branch sets the code steps.
+
+The schematic study first settled on two fingers each, a base of 2 x 0.50 um
+and a branch of 2 x 0.40 um (NMOS). The drawn cell has one finger each, so
+that Y takes a single diffusion column in each row and A and Y each cross the
+middle bars once (doc/template.rst). The branch keeps its 0.80 um. The base
+was first drawn at 0.98 um, the widest NMOS finger, and on its extracted
+netlist it missed two targets. The drawn fingers share their diffusion, where
+the schematic gives each one the model's full source and drain, so the drawn
+chain is faster, and faster chains have smaller code steps and, at ss, lower
+pattern peaks (a shorter y3 cuts the one-UI pulse sooner). We sized the base
+again on the extracted netlist. The table gives exploratory runs, each of the
+drawn and extracted cell at one base size, made with kadelo/pulsepath.py's
+``run_design`` at ss -40, 27 and 125 C, ff -40 C and fs 125 C, except the first
+row, which ran at all ten corners. Their outputs are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Base NMOS, PMOS (um)
+     - Wider code-11 pulse at ss 27 C (ps)
+     - Middle least step at ff -40 C (ps)
+     - Lowest pattern peak, at ss 125 C
+   * - 0.98, 1.50
+     - 200.2
+     - 1.10
+     - 0.893
+   * - 0.94, 1.41
+     - 203.5
+     - 1.17
+     - 0.902
+   * - 0.90, 1.35
+     - 206.9
+     - 1.22
+     - 0.910
+   * - 0.86, 1.29
+     - 210.3
+     - 1.28
+     - 0.917
+   * - 0.82, 1.23
+     - 214.5
+     - 1.34
+     - 0.925
+
+Every 0.04 um of base buys about 0.06 ps of step and 0.008 of VDD of peak for
+3.5 ps of code-11 pulse. The shipped base, 0.86 um, is the first that keeps
+both targets with some margin, and its run in the report gives the same
+figures as this table.
 
 Figures at every corner
 -----------------------
 
-These are the shipped sizes, as in the table "Every corner" of
-reports/pulse_path.md, which also gives the lowest return peak. The chain
+These are the shipped sizes at schematic level, as in the table "Every corner"
+of reports/pulse_path.md, which also gives the lowest return peak. The chain
 figures are after a rising din, the larger of the two edges. The report holds
 every figure for every code and edge.
 
@@ -192,117 +242,244 @@ every figure for every code and edge.
      - Middle least step (ps)
      - Chain least step (ps)
    * - tt_1p20V_m40C
-     - 129.4
-     - 179.7
-     - 138.0
-     - 133.7
-     - 203.2
-     - 1.041
-     - 1.90
-     - 6.01
+     - 129.8
+     - 188.9
+     - 139.9
+     - 139.4
+     - 215.9
+     - 1.042
+     - 2.18
+     - 6.83
    * - tt_1p20V_27C
-     - 130.6
-     - 182.4
+     - 131.2
+     - 192.2
+     - 143.9
      - 141.9
-     - 135.6
-     - 208.7
-     - 1.032
-     - 1.95
-     - 6.12
+     - 222.1
+     - 1.035
+     - 2.25
+     - 6.98
    * - tt_1p20V_125C
-     - 133.6
-     - 188.4
-     - 146.4
-     - 141.4
-     - 216.7
-     - 1.021
-     - 2.00
-     - 6.44
-   * - ss_1p08V_m40C
-     - 215.8
-     - 297.9
-     - 227.9
-     - 217.7
-     - 334.7
-     - 0.941
-     - 3.16
-     - 9.80
-   * - ss_1p08V_27C
-     - 213.8
-     - 294.6
-     - 230.1
-     - 216.7
-     - 335.1
-     - 0.918
-     - 3.16
-     - 9.74
-   * - ss_1p08V_125C
-     - 209.5
-     - 291.4
-     - 228.4
-     - 217.3
-     - 334.3
-     - 0.921
-     - 3.10
-     - 9.75
-   * - ss_1p08V_150C
-     - 208.2
-     - 290.3
-     - 227.1
-     - 217.5
-     - 333.2
-     - 0.924
-     - 3.07
-     - 9.76
-   * - ff_1p32V_m40C
-     - 84.9
-     - 119.3
-     - 91.5
-     - 89.9
-     - 136.0
-     - 1.028
-     - 1.29
-     - 4.10
-   * - sf_1p20V_m40C
-     - 129.5
-     - 181.1
-     - 136.8
-     - 133.1
+     - 134.6
      - 199.3
+     - 148.9
+     - 148.1
+     - 231.2
+     - 1.025
+     - 2.30
+     - 7.35
+   * - ss_1p08V_m40C
+     - 213.1
+     - 306.7
+     - 226.6
+     - 223.8
+     - 348.0
+     - 0.948
+     - 3.62
+     - 11.12
+   * - ss_1p08V_27C
+     - 211.6
+     - 305.6
+     - 229.3
+     - 223.9
+     - 351.0
+     - 0.928
+     - 3.63
+     - 11.07
+   * - ss_1p08V_125C
+     - 208.2
+     - 304.1
+     - 228.7
+     - 225.4
+     - 352.1
+     - 0.929
+     - 3.57
+     - 11.10
+   * - ff_1p32V_m40C
+     - 86.3
+     - 127.0
+     - 94.7
+     - 94.2
+     - 146.3
+     - 1.028
+     - 1.48
+     - 4.69
+   * - ss_1p08V_150C
+     - 207.1
+     - 303.5
+     - 227.7
+     - 225.7
+     - 351.4
+     - 0.931
+     - 3.53
+     - 11.12
+   * - sf_1p20V_m40C
+     - 129.6
+     - 189.9
+     - 141.8
+     - 134.4
+     - 213.3
      - 1.038
-     - 1.78
-     - 5.95
+     - 2.04
+     - 6.83
    * - fs_1p20V_125C
-     - 132.6
-     - 186.4
-     - 152.7
-     - 138.0
-     - 222.9
-     - 1.011
-     - 2.10
-     - 6.35
+     - 134.0
+     - 197.7
+     - 155.8
+     - 145.6
+     - 238.0
+     - 1.016
+     - 2.35
+     - 7.25
 
 Peaks above 1.0 are the overshoot of the port past the rail, which the gate's
 Miller charge makes. Every target holds at every corner but one. The wider
-code-11 pulse is 227 to 230 ps at the four ss corners and 152.7 ps at
+code-11 pulse is 227 to 229 ps at the four ss corners and 155.8 ps at
 fs 125 C, against 150 ps, and the ss figures are also above the locked
 167 ps. The slowest code 11 is at ss 27 C, as finding D-3 says, although the
 four ss temperatures lie within 3 ps of each other.
+
+The drawn cell
+--------------
+
+The same design with DLYP_X1 from its extracted netlist (the section "Extracted
+cells" of reports/pulse_path.md) gives these figures. The netlist holds the
+drawn devices with their own diffusion areas and 7.0 fF of wiring
+capacitance (the figure DLYP_X1.wiring_fF of signoff's pex check), but no
+wiring resistance, because signoff extracts capacitance only.
+NAND2_X2, NOR2_X2 and BUF_X2 are not drawn yet, so their schematic netlists
+stand in for them, and the wire loads between the cells are the assumed ones
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chain, code 11 (ps)
+     - Chain, code 00 (ps)
+     - Wider code-11 pulse (ps)
+     - Narrowest pulse (ps)
+     - Widest pulse (ps)
+     - Lowest pattern peak
+     - Middle least step (ps)
+     - Chain least step (ps)
+   * - tt_1p20V_m40C
+     - 118.1
+     - 169.8
+     - 127.1
+     - 126.0
+     - 196.4
+     - 1.036
+     - 1.90
+     - 5.95
+   * - tt_1p20V_27C
+     - 119.3
+     - 172.3
+     - 130.8
+     - 128.0
+     - 201.4
+     - 1.027
+     - 1.96
+     - 6.07
+   * - tt_1p20V_125C
+     - 122.0
+     - 177.8
+     - 134.9
+     - 133.4
+     - 209.6
+     - 1.016
+     - 2.00
+     - 6.37
+   * - ss_1p08V_m40C
+     - 195.8
+     - 279.6
+     - 207.7
+     - 204.1
+     - 319.4
+     - 0.942
+     - 3.19
+     - 9.78
+   * - ss_1p08V_27C
+     - 194.2
+     - 277.7
+     - 210.3
+     - 203.7
+     - 321.6
+     - 0.922
+     - 3.20
+     - 9.72
+   * - ss_1p08V_125C
+     - 190.6
+     - 274.8
+     - 209.1
+     - 204.7
+     - 321.3
+     - 0.917
+     - 3.12
+     - 9.70
+   * - ff_1p32V_m40C
+     - 77.8
+     - 112.8
+     - 84.9
+     - 84.8
+     - 132.9
+     - 1.022
+     - 1.28
+     - 4.05
+   * - ss_1p08V_150C
+     - 189.4
+     - 273.6
+     - 208.0
+     - 204.9
+     - 320.1
+     - 0.918
+     - 3.09
+     - 9.71
+   * - sf_1p20V_m40C
+     - 117.8
+     - 170.3
+     - 128.9
+     - 121.6
+     - 196.6
+     - 1.035
+     - 1.78
+     - 6.00
+   * - fs_1p20V_125C
+     - 121.5
+     - 176.7
+     - 141.7
+     - 130.4
+     - 215.8
+     - 1.003
+     - 1.96
+     - 6.30
+
+Every target but the code-11 pulse holds at every corner here too. The drawn
+chain is 8 to 10 % faster than the schematic one, and the code-11 pulse at ss
+is 207.7 to 210.3 ps, 19 ps shorter, but still over 150 ps and over the locked
+167 ps. At fs 125 C it is 141.7 ps, inside the target. The least middle step
+falls from 1.48 to 1.28 ps and the lowest pattern peak from 0.928 to 0.917,
+both at the corners where they are least. The table "Schematic and
+extracted" of the report sets each target's two figures side by side at every
+corner.
 
 What pulls against what
 -----------------------
 
 At ss a pulse is only as short as the chain delay, because gates strong
 enough to give a full pulse pass the whole window that din and y3 open. The
-chain at code 11 takes 208 to 216 ps at ss, so the shipped pulse is about
-230 ps. Three things could make it shorter, and each one costs a target.
+chain at code 11 takes 207 to 213 ps at ss at schematic level (189 to 196 ps
+drawn), so the shipped pulse is about 229 ps (210 ps drawn). Three things
+could make it shorter, and each one costs a target.
 
 * A weaker leading edge in a gate (din on the input nearest the rail, or a
   weaker stack) shortens the pulse at every corner, but at ss it also cuts the
   pulse of a one-UI bit. With din on pin B of NAND2_X2 the code-11 pulse at ss
-  falls from 230.1 to 209.9 ps, and the lowest peak from 0.918 to 0.890.
-  With din on pin B of both gates it falls to 189.4 ps, and the peak to
-  0.806.
+  falls from 229.3 to 216.9 ps, and the lowest peak from 0.928 to 0.903. With
+  the drawn DLYP_X1 the same change gave 195.6 ps and a lowest peak of 0.885
+  (an exploratory run at all ten corners, not kept), so din stays on pin A.
+  With din on pin B of both gates the pulse falls to 187.5 ps, and the peak to
+  0.842.
 * A delay in the gates' data input shortens every pulse by the same time. The
   smallest the library has, a BUF_X2 or two INV_X1, is two stages, which takes
   more than the code-11 window leaves at tt and ff, and no code-11 pulse
@@ -323,8 +500,8 @@ them, with the corner where a target is missed. The first row is the shipped
 design. The next ten keep the plan's DLYP_X1 (base and branch of 2 x 0.74 um
 NMOS and 2 x 1.11 um PMOS) and change the gates, the buffers or the data
 input. "Strong gates" are the shipped gates and buffers. The DLYP rows pair the
-shipped gates with the named base and branch NMOS fingers (the PMOS are 1.5
-times as wide). The two rows named "shipped, ..." move only din, and the last
+shipped gates with the named base and branch NMOS fingers, two of each (the
+PMOS are 1.5 times as wide). The two rows named "shipped, ..." move only din, and the last
 three change the structure (see below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
 0 ps means that no pulse reached the port.
 
@@ -340,11 +517,11 @@ three change the structure (see below). studies/pulse_path/study.toml gives ever
      - Chain step (ps)
      - Change
    * - shipped
-     - 230.1 at ss_1p08V_27C
-     - 89.9
-     - 0.918
-     - 1.29
-     - 4.10
+     - 229.3 at ss_1p08V_27C
+     - 94.2
+     - 0.928
+     - 1.48
+     - 4.69
      -
    * - X1 gates
      - 91.5
@@ -459,18 +636,18 @@ three change the structure (see below). studies/pulse_path/study.toml gives ever
      - 5.10
      - smaller cell
    * - shipped, NAND2 din on B
-     - 209.9 at ss_1p08V_m40C
-     - 78.2
-     - 0.890 at ss_1p08V_27C
-     - 1.25
-     - 4.05
+     - 216.9 at ss_1p08V_150C
+     - 80.6
+     - 0.903
+     - 1.43
+     - 4.61
      - the shipped sizes, din on the NAND2 input nearest VSS
    * - shipped, both gates din on B
-     - 189.4 at ss_1p08V_27C
-     - 70.7
-     - 0.806 at ss_1p08V_27C
-     - 1.24
-     - 3.98
+     - 187.5 at ss_1p08V_27C
+     - 74.8
+     - 0.842 at ss_1p08V_27C
+     - 1.42
+     - 4.53
      - the shipped sizes, din on the stack input nearest the rail in both gates
    * - INV_X1 first
      - 265.7 at ss_1p08V_27C
@@ -497,10 +674,12 @@ three change the structure (see below). studies/pulse_path/study.toml gives ever
 The trade inside the architecture's levers runs along the DLYP_X1 size.
 From 2 x 0.50 to 2 x 0.60 um of base (branch 2 x 0.45 um) the code-11 pulse at
 ss falls by 14.4 ps and the lowest peak there by 0.044, about 7 ps for each
-0.02 of VDD. Every tried design with a code-11 pulse under 230 ps misses the
-pattern peak or the code step, and the shortest, 184.7 ps, is still 35 ps
-over the 150 ps target. Among the designs that meet every other target, the
-shipped one has the shortest code-11 pulse.
+0.02 of VDD. The shortest code-11 pulse of any tried design, 184.7 ps, is
+still 35 ps over the 150 ps target, and it misses the pattern peak and the
+code step. At schematic level, din on pin B of NAND2_X2 meets every other
+target with a 216.9 ps pulse, but with only 0.003 of VDD to spare, and the
+drawn cell takes its peak under the target (above). The shipped design is the
+shortest that meets every other target on the drawn cell.
 
 A change of structure
 ---------------------
@@ -544,94 +723,108 @@ the two codes changed places in the whole chain after a rising din.
      - Middle, out rise, planted (ps)
      - Middle, out fall, planted (ps)
    * - tt_1p20V_m40C
-     - 11.76
-     - 0.21
+     - 13.58
+     - 0.47
      - closer
-     - 1.13
-     - 0.73
-   * - tt_1p20V_27C
-     - 12.03
-     - 0.19
-     - closer
-     - 1.23
-     - 0.63
-   * - tt_1p20V_125C
-     - 12.65
-     - -0.16
-     - swap
-     - 1.31
-     - 0.38
-   * - ss_1p08V_m40C
-     - 19.04
-     - -0.37
-     - swap
-     - 1.41
-     - 1.33
-   * - ss_1p08V_27C
-     - 19.02
-     - -0.17
-     - swap
-     - 1.57
-     - 1.24
-   * - ss_1p08V_125C
-     - 19.11
-     - -0.54
-     - swap
-     - 1.59
-     - 0.87
-   * - ff_1p32V_m40C
-     - 8.01
-     - 0.12
-     - closer
-     - 0.88
-     - 0.33
-   * - ss_1p08V_150C
-     - 19.14
-     - -0.71
-     - swap
-     - 1.58
-     - 0.74
-   * - sf_1p20V_m40C
-     - 12.12
-     - -0.50
-     - swap
+     - 1.44
      - 0.89
-     - 0.55
-   * - fs_1p20V_125C
-     - 12.40
-     - 0.22
+   * - tt_1p20V_27C
+     - 13.91
+     - 0.44
      - closer
-     - 1.50
-     - 0.36
+     - 1.56
+     - 0.77
+   * - tt_1p20V_125C
+     - 14.67
+     - 0.03
+     - closer
+     - 1.64
+     - 0.46
+   * - ss_1p08V_m40C
+     - 21.82
+     - -0.08
+     - swap
+     - 1.85
+     - 1.58
+   * - ss_1p08V_27C
+     - 21.86
+     - 0.14
+     - closer
+     - 2.04
+     - 1.46
+   * - ss_1p08V_125C
+     - 22.04
+     - -0.30
+     - swap
+     - 2.06
+     - 1.02
+   * - ff_1p32V_m40C
+     - 9.29
+     - 0.30
+     - closer
+     - 1.09
+     - 0.43
+   * - ss_1p08V_150C
+     - 22.09
+     - -0.49
+     - swap
+     - 2.05
+     - 0.88
+   * - sf_1p20V_m40C
+     - 13.96
+     - -0.38
+     - swap
+     - 1.13
+     - 0.69
+   * - fs_1p20V_125C
+     - 14.39
+     - 0.52
+     - closer
+     - 1.89
+     - 0.45
 
-The codes change places at ss at every temperature (by 0.17 to 0.71 ps), at
-tt 125 C (0.16 ps) and at sf -40 C (0.50 ps). At tt -40 C, tt 27 C,
-ff -40 C and fs 125 C they only come closer, from 8 to 12 ps apart down to
-0.12 to 0.22 ps. After a rising din the first and last stages' outputs fall
-through the widened NMOS finger, and the middle stage's rising output keeps
-its full step, so the middle stage never changes sign (0.33 ps at least) and
-the fault shows only in the whole chain, as finding D-2 expects. At fs 125 C,
-where the PMOS are slow and the NMOS fast, the swap of the first and last
-stages does not outweigh the middle stage's step.
+At schematic level the codes change places at ss -40 C, 125 C and 150 C (by
+0.08 to 0.49 ps) and at sf -40 C (0.38 ps). At ss 27 C, at every tt
+temperature, at ff -40 C and at fs 125 C they only come closer, from 9 to
+22 ps apart down to 0.03 to 0.52 ps. After a rising din the first and last
+stages' outputs fall through the widened NMOS finger, and the middle stage's
+rising output keeps its full step, so the middle stage never changes sign
+(0.43 ps at least) and the fault shows only in the whole chain, as finding D-2
+expects. At fs 125 C, where the PMOS are slow and the NMOS fast, the swap of
+the first and last stages does not outweigh the middle stage's step.
+
+The weaker base of the drawn sizes leaves the swap smaller than it was with
+the two-finger schematic cell, which swapped at tt 125 C as well. On the drawn
+cell it is larger again: an exploratory run of the extracted cell with the
+widened finger (drawn by the generator, extracted by ``signoff extract``, at
+all ten corners, not kept) put codes 01 and 10 out of order at tt 125 C
+(0.16 ps), at every ss temperature (0.14 to 0.67 ps) and at sf -40 C, and
+brought them to 0.13 to 0.26 ps at tt -40 C, tt 27 C, ff -40 C and fs 125 C.
+The fault's own run on the extracted cell comes with the fault (step 1,
+part 6).
 
 One-UI bits at ss
 -----------------
 
 At ss the chain does not pass a one-UI high bit at any code. Each stage takes
-62 to 91 ps there, and each output turns back before it has settled, so the
-bit fades on its way to y3. The falling-edge pulse at the end of a 010 bit then
-peaks at 0.000 to 0.008 of VDD. A one-UI low bit passes better at codes 10 and
-11, and at codes 00 and 01 the rising-edge pulse at its end peaks at 0.32 to
-0.80 of VDD. No locked row measures these return pulses, because
+62 to 95 ps there at schematic level (55 to 86 ps drawn), and each output
+turns back before it has settled, so the bit fades on its way to y3. The
+falling-edge pulse at the end of a 010 bit then peaks at 0.000 to 0.015 of
+VDD (0.000 to 0.303 drawn). A one-UI low bit passes only in part. The
+rising-edge pulse at its end peaks at 0.19 to 0.23 of VDD at code 01 and 0.67
+to 0.86 at code 10, and 0.86 or more at codes 00 and 11; drawn, it peaks at
+0.43 to 0.66 at codes 00 and 01, and 0.87 or more at codes 10 and 11. The
+report's corner tables give these return peaks for every code, at schematic
+level and extracted. No locked row measures these return pulses, because
 pulse_amplitude takes the pulse of the bit's own edge. They stand in
 signoff/pending as ``study:one_ui_bit_at_ss``.
 
 What the study leaves out
 -------------------------
 
-The study is at schematic level. Each finger is a device of its own, so the
-kit's model gives it full, unshared source and drain areas, where the drawn
-cells share diffusion between fingers. The wire loads are assumed, not
-extracted, and the block's routed loads are compared with them only in step 2.
-DLYP_X1 is sized again on its extracted netlist in step 1, part 4, and that
-run, not this one, sets the sizes it ships with.
+Only DLYP_X1 is drawn. NAND2_X2, NOR2_X2 and BUF_X2 run at schematic level,
+where each finger is a device of its own and the kit's model gives it full,
+unshared source and drain areas, and the drawn cells will share diffusion
+between fingers. The extracted DLYP_X1 has its wiring capacitance but no
+wiring resistance. The wire loads between cells are assumed, not extracted,
+and the block's routed loads are compared with them only in step 2.

@@ -123,9 +123,14 @@ Activ, Gat.c) to a pad in its row's gate band, and the pad's contact sits over
 the diffusion column beside the gate. The contacts of the column under a pad
 stop early enough to keep 0.18 um of Metal1 from the pad (M1.b): under an NMOS
 pad no contact ends above 1.34 um, and under a PMOS pad none starts below
-3.58 um. Where two devices of different widths share a diffusion column, the
-narrower gate stands 0.03 um further off, so that its poly endcap keeps 0.07 um
-from the wider device's Activ (Gat.d).
+3.58 um. An NMOS narrower than 0.37 um would leave no room for a contact there,
+so it sits at the bottom of its row instead of the top, and its poly runs up
+past the Activ to the pad. Where such a device shares a column with one at the
+top whose Activ it would not meet, every device of that diffusion strip sits
+at the bottom, so that the column stays one piece. Where two devices share a diffusion column and one
+adds Activ beside the other's poly (a wider device below a narrower one's
+endcap, or a bottom device beside a top one), that gate stands 0.03 um further
+off, so that its poly keeps 0.07 um from the other's Activ (Gat.d).
 
 Each signal net gets one vertical Metal1 strap, in the column where it crosses
 the middle bars (or, for a net in one row, its leftmost column). In INV_X1 the
@@ -135,7 +140,8 @@ joined to its strap by a horizontal bar. The bar runs along the row's gate pad
 band when the column is free there, and otherwise inside the device row, along
 the ends of the contacts that face the middle bars. NAND2_X1 needs the second
 kind: the pad of A sits over the NMOS output column, so that column joins the
-output strap inside the NMOS row, under the pad.
+output strap inside the NMOS row, under the pad. A stick can also give a net's
+wiring itself, as DLYP_X1's does (below).
 
 .. figure:: pictures/NAND2_X1.png
    :width: 55%
@@ -156,8 +162,70 @@ occupy in either row. The generator stops the build, with the cell and the net
 named, when no column qualifies (two nets that would have to cross), when a
 bar would run into another net's metal, and when any two nets end up closer
 than 0.18 um in Metal1. Each signal strap is widened, where needed, to cover
-the nearest Metal2 track with room for a Via1, and its label sits on that
-track.
+a Metal2 track with room for a Via1, and its label sits on that track. The
+nearest track is taken unless the widened strap would come within 0.18 um of
+another net, and then the next nearest.
+
+Routes and poly
+---------------
+
+DLYP_X1 has six nets that cross the middle bars (A, Y, B0, B1 and the select
+outputs B0N and B1N) and two that join several columns of one row (the footer
+node nf and the header node hf). In one layer of metal they would have to
+cross, so its stick gives their wiring as routes, and two kinds of poly carry
+the static code nets under the Metal1.
+
+.. figure:: pictures/DLYP_X1.png
+   :width: 90%
+
+   DLYP_X1 (13 sites), drawn from ``build/gds/DLYP_X1.gds`` by
+   ``make pictures``. From the left: the B1 select inverter, the B0 select
+   inverter, the footer (NMOS) and header (PMOS) fingers, then the branch and
+   base devices with the walls of Y and A. The B1 jumper runs between the
+   middle bars, and B0N and B1N run in poly above the PMOS.
+
+.. code-block:: yaml
+
+   rows:
+     n: B1N mns1> VSS | B0N mns0> VSS mn0< nf mn1a> VSS mn1b< nf mnx^ Y mna> VSS
+     p: B1N mps1> VDD | B0N mps0> VDD mp0^ hf mp1a^ VDD mp1b^ hf mpx^ Y mpa> VDD
+   routes:
+     A: [16n 16p]
+     B1: [2n 2p, 2t2 ~10t2 10n]
+     B0N: [4n 4p 4hp1 ~7hp1]
+     nf: [8n 8t3 12t3 12n]
+     hf: [8p 8ppad 12ppad 12p]
+
+A device written ``mnx^`` has no pad. Its poly joins, along the pad band, each
+gate of the same net one diffusion column away, so mnx and mna share the pad of
+mna, and the Metal1 of Y rises over their poly. Two gates with pads over the
+same column (``mns0>`` and ``mn0<``) share one pad in the same way.
+
+A route is a list of paths, each a string of points. A point is a column and a
+level, and Metal1 joins neighbouring points in a straight run, up and down a
+column or along a level. The levels are the net's contact or pad in a row
+(``n``, ``p``), the pad bands (``npad``, ``ppad``), three Metal1 tracks between
+the pad bands (``t1``, ``t2``, ``t3``) and two poly tracks above the PMOS
+(``hp1``, ``hp2``). A point written ``~10t2`` is reached in poly. A poly run on
+``t2`` lies between the middle bars and has a contact and a Metal1 landing at
+each end, so other nets' Metal1 crosses it. A run on ``hp1`` or ``hp2`` lies
+above PMOS of up to 0.45 um, under the VDD straps, and where it ends over a
+pad-less gate, that gate's poly rises to meet it. A net with routes gets no
+other wiring.
+
+The footer node nf joins its two columns along ``t3``, over the pad of the B1
+fingers between them. That pad reaches the jumper on ``t2`` below, which takes
+B1 to its select inverter under nf, B0 and B0N. The header node hf joins its
+columns along the PMOS pad band, where the B1N fingers have no pad, because
+their poly rises to B1N's run on ``hp2``. A, Y and the footer and header
+nodes stay in Metal1 and diffusion, and only the code nets, which are static
+while the chain runs, pass through poly.
+
+The generator stops the build, with the cell and the net named, when a route
+reaches a column where the net has no contact or pad, when a poly run ends on
+another net's gate, comes within 0.07 um of Activ or within 0.18 um of another
+net's poly, and when a net's Metal1 and poly, joined at their contacts, are in
+more than one piece.
 
 Sticks
 ------
@@ -206,8 +274,8 @@ Changes from the plan
 ---------------------
 
 No number of the plan's template table had to change. The kit's DRC and
-signoff's drawn checks passed on INV_X1, NAND2_X1, TIEHL, TAP and FILL1 as
-drawn to it. The generator needed a few numbers that the table does not give,
+signoff's drawn checks passed on INV_X1, NAND2_X1, DLYP_X1, TIEHL, TAP and
+FILL1 as drawn to it. The generator needed a few numbers that the table does not give,
 and they were added to the template module:
 
 ==========================  ========  ==================================================
@@ -220,5 +288,13 @@ Number                      Value     Reason
 ``NWELL_TOP``               5.85 um   NW.e above the ntap top bar
 ``NWELL_TIE_ENCLOSURE``     0.24 um   NW.e beside the ntap posts
 ``TIE_REACH``               6.0 um    LU.d and LU.d1, for the spacing of posts
-``POLY_TO_ACTIV``           0.07 um   Gat.d, for a narrower gate beside a wider device
+``POLY_TO_ACTIV``           0.07 um   Gat.d, for a gate beside a neighbour's Activ
+``NMOS_TOP_MIN``            0.37 um   a contact under an NMOS gate pad's strap (M1.b)
+``CHANNEL_TRACKS``          2.01,     M1.b from the pad metal and from each other, with
+                            2.38,     t2 (0.16 um) centred between the middle bars
+                            2.72 um
+``JUMPER_POLY``             2.31 to   Gat.d to both middle bars, Cnt.d around a contact
+                            2.61 um   on t2
+``HIGH_POLY``               4.25,     Gat.b above the gate ends of 0.45 um PMOS and
+                            4.73 um   between the two runs, each 0.30 um tall
 ==========================  ========  ==================================================

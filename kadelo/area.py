@@ -1,4 +1,4 @@
-"""Area report: every drawn cell beside the kit cell of the same function, in build/reports/area.md."""
+"""Area report: every drawn cell beside the kit cells of the same function, in build/reports/area.md."""
 
 import argparse
 import dataclasses
@@ -16,15 +16,21 @@ from kadelo.template import nm
 KIT_LEF_NAME = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF_NAME
 
-# kit cells of the same function, in report order
+# each drawn cell's comparisons in report order, each a set of kit cells whose areas add up
 KIT_CELLS = {
-    "INV_X1": ("sg13g2_inv_1",),
-    "NAND2_X1": ("sg13g2_nand2_1",),
-    "TIEHL": ("sg13g2_tiehi", "sg13g2_tielo"),
-    "FILL1": ("sg13g2_fill_1",),
-    "TAP": (),
+    "INV_X1": [("sg13g2_inv_1",)],
+    "NAND2_X1": [("sg13g2_nand2_1",)],
+    "DLYP_X1": [("sg13g2_dlygate4sd1_1",), ("sg13g2_inv_1",) * 3],
+    "TIEHL": [("sg13g2_tiehi", "sg13g2_tielo")],
+    "FILL1": [("sg13g2_fill_1",)],
+    "TAP": [()],
 }
 NO_KIT_CELL = {"TAP": "none, the kit's cells tie their wells under the rails"}
+NOTES = {
+    "DLYP_X1": "The kit has no programmable delay stage, so DLYP_X1 stands beside the shortest of its delay gates "
+               "and beside three inverters, whose areas are summed.",
+    "TIEHL": "The kit cells of TIEHL are summed, because one TIEHL replaces them together.",
+}
 
 
 @dataclasses.dataclass
@@ -142,16 +148,24 @@ def rows(cells=CELLS_DIR, gds=ROOT / "build/gds", lef=KIT_LEF):
     sizes = kit_sizes(lef)
     found = []
     for cell in drawn_cells(cells):
-        row = Row(cell, *measure(cell, Path(gds) / f"{cell}.gds"), KIT_CELLS[cell])
-        for name in row.kit:
-            if name not in sizes:
-                raise BuildError(f"{cell}: kit cell {name} is not in {lef}")
-            width, height = sizes[name]
-            row.kit_width += width
-            row.kit_area += width * height / 1e6
-            row.kit_height = height
-        found.append(row)
+        drawn = measure(cell, Path(gds) / f"{cell}.gds")
+        for kit in KIT_CELLS[cell]:
+            row = Row(cell, *drawn, kit)
+            for name in row.kit:
+                if name not in sizes:
+                    raise BuildError(f"{cell}: kit cell {name} is not in {lef}")
+                width, height = sizes[name]
+                row.kit_width += width
+                row.kit_area += width * height / 1e6
+                row.kit_height = height
+            found.append(row)
     return found
+
+
+def kit_name(names):
+    """Kit cells as the report names them: a cell taken more than once is counted."""
+    counts = {name: names.count(name) for name in names}
+    return " + ".join(name if count == 1 else f"{count} x {name}" for name, count in counts.items())
 
 
 def um(value):
@@ -175,7 +189,7 @@ def report(found):
         span = "none" if row.span is None else um(row.span)
         drawn = f"| {row.cell} | {row.sites} | {um(row.width)} | {row.area:.2f} | {span} | {least} | {um(least * nm(t.SITE_WIDTH))} "
         if row.kit:
-            kit = f"| {' + '.join(row.kit)} | {um(row.kit_width)} | {row.kit_area:.2f} | {row.area / row.kit_area:.2f} |"
+            kit = f"| {kit_name(row.kit)} | {um(row.kit_width)} | {row.kit_area:.2f} | {row.area / row.kit_area:.2f} |"
         else:
             kit = f"| {NO_KIT_CELL.get(row.cell, 'none')} | | | |"
         lines.append(drawn + kit)
@@ -186,9 +200,9 @@ def report(found):
         height = heights.pop() / 1000
         note += (f" The rings make the row {t.HEIGHT} um tall against the kit's {height:g} um, "
                  f"so a cell as wide as its kit cell has a ratio of {t.HEIGHT / height:.2f}.")
-    for row in found:
-        if len(row.kit) > 1:
-            note += f" The kit cells of {row.cell} are summed, because one {row.cell} replaces them together."
+    for cell in dict.fromkeys(row.cell for row in found):
+        if cell in NOTES:
+            note += " " + NOTES[cell]
     lines += [note, ""]
     lines.append(f"The least width is the device Activ span plus, on each side, half a post ({t.POST_WIDTH / 2:g} um) and the "
                  f"Activ space to it ({t.ACTIV_SPACE:g} um), rounded up to whole {t.SITE_WIDTH} um sites. A cell without devices "

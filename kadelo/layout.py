@@ -78,6 +78,10 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.regions = {layer: db.Region() for layer in LAYERS}
         self.metal = {}
+        self.poly = {}               # net: Region of its gates, pads and poly runs
+        self.poly_contacts = {}      # net: [Box] of contacts from poly to Metal1
+        self.runs = db.Region()      # poly runs of routes
+        self.pins = []               # (net, x, y1, y2) of a vertical strap to widen into a pin
         self.labels = []
 
     def add(self, layer, x1, y1, x2, y2):
@@ -89,6 +93,16 @@ class Drawing:
     def contact(self, x, y):
         """A contact with its lower left corner at x, y."""
         self.add("Cont", x, y, x + t.CONT, y + t.CONT)
+
+    def gate(self, net, x1, y1, x2, y2):
+        """GatPoly of one net."""
+        self.add("GatPoly", x1, y1, x2, y2)
+        self.poly.setdefault(net, db.Region()).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def poly_contact(self, net, x, y):
+        """A contact from the poly of net to Metal1, lower left corner at x, y."""
+        self.contact(x, y)
+        self.poly_contacts.setdefault(net, []).append(box(x, y, x + t.CONT, y + t.CONT))
 
     def finish(self, ports):
         for net, region in self.metal.items():
@@ -153,14 +167,67 @@ def draw_rings(drawing, stick, solid=None):
     drawing.labels += [("VSS", width / 2, 0), ("VDD", width / 2, t.HEIGHT)]
 
 
+def gate_tails(stick):
+    """The top of the poly of each PMOS gate that a route's high poly run ends on, by column."""
+    tops = {}
+    row = stick.rows.get("p", [])
+    for paths in stick.routes.values():
+        for path in paths:
+            for before, point in zip(path, path[1:]):
+                if not point.poly or point.level not in t.HIGH_POLY:
+                    continue
+                for end in (before, point):
+                    if end.column < len(row) and row[end.column].kind == "gate":
+                        tops[end.column] = max(tops.get(end.column, 0), t.HIGH_POLY[end.level][1])
+    return tops
+
+
+def beside(stick, name, row, own, other, widths, tops, bottoms):
+    """Whether the poly of the gate in column own runs within POLY_TO_ACTIV (in y) of Activ that only
+    the device in column other adds, so that it must keep POLY_TO_ACTIV from it in x."""
+    mine = device_span(name, widths[row[own].device], row[own].device in bottoms)
+    theirs = device_span(name, widths[row[other].device], row[other].device in bottoms)
+    if name == "n":
+        poly = (mine[0] - t.POLY_ENDCAP, t.NMOS_GATE_PADS[1])
+    else:
+        poly = (t.PMOS_GATE_PADS[0], max(mine[1] + t.POLY_ENDCAP, tops.get(own, 0)))
+    extra = [(theirs[0], min(theirs[1], mine[0])), (max(theirs[0], mine[1]), theirs[1])]
+    reach = t.POLY_TO_ACTIV - 1e-9
+    return any(high > low + 1e-9 and high > poly[0] - reach and low < poly[1] + reach for low, high in extra)
+
+
+def bottom_devices(stick, widths):
+    """The NMOS drawn at the bottom of their row: each one under NMOS_TOP_MIN, and every device of a
+    diffusion strip in which such a device shares a column with one at the top whose Activ it would not meet."""
+    row = stick.rows.get("n", [])
+    low, high = sticks.row_span("n")
+    found, strip = set(), []
+    for column in [*row, sticks.Column("break")]:
+        if column.kind in ("gate", "diffusion"):
+            strip.append(column)
+            continue
+        gates = [part.device for part in strip if part.kind == "gate"]
+        narrow = {device for device in gates if widths.get(device, high - low) < t.NMOS_TOP_MIN - 1e-9}
+        found |= narrow
+        for left, middle, right in zip(strip, strip[1:], strip[2:]):
+            if middle.kind == "diffusion" and left.kind == right.kind == "gate" \
+                    and (left.device in narrow) != (right.device in narrow) \
+                    and widths[left.device] + widths[right.device] < high - low - 1e-9:
+                found |= set(gates)
+        strip = []
+    return found
+
+
 def place_columns(stick, widths=None):
     """Centre x of every column, from the left Activ edge at the stick's origin."""
     widths = widths or {}
+    tops = gate_tails(stick)
+    bottoms = bottom_devices(stick, widths)
     lefts, rights = [], []
     for index in range(stick.columns):
         kind = stick.kind(index)
         left = right = 0.0
-        for row in stick.rows.values():
+        for name, row in stick.rows.items():
             if index >= len(row) or row[index].kind != kind:
                 continue
             column = row[index]
@@ -181,15 +248,15 @@ def place_columns(stick, widths=None):
                 left = max(left, pad + t.POLY_SPACE)
             if index > 0 and row[index - 1].kind == "gate" and row[index - 1].pad == ">" and after == "gate":
                 right = max(right, pad + t.POLY_SPACE)
-            # a narrower gate beside a shared column keeps its poly endcap off the wider device's Activ
+            # a gate keeps its poly off the part of a shared column's Activ that the device on the
+            # other side adds, such as a wider device's below a narrower one's endcap
             if kind == "diffusion" and before == "gate" and after == "gate":
                 edge = t.CONT / 2 + t.CONT_IN_ACTIV if column.contacted else t.POLY_SPACE / 2
-                narrow_left = widths.get(row[index - 1].device, 0) < widths.get(row[index + 1].device, 0)
-                narrow_right = widths.get(row[index + 1].device, 0) < widths.get(row[index - 1].device, 0)
-                if narrow_left:
-                    left = max(left, edge + t.POLY_TO_ACTIV)
-                if narrow_right:
-                    right = max(right, edge + t.POLY_TO_ACTIV)
+                if widths.get(row[index - 1].device) and widths.get(row[index + 1].device):
+                    if beside(stick, name, row, index - 1, index + 1, widths, tops, bottoms):
+                        left = max(left, edge + t.POLY_TO_ACTIV)
+                    if beside(stick, name, row, index + 1, index - 1, widths, tops, bottoms):
+                        right = max(right, edge + t.POLY_TO_ACTIV)
         lefts.append(left)
         rights.append(right)
     centres, x = [], stick.origin
@@ -199,14 +266,17 @@ def place_columns(stick, widths=None):
     return centres
 
 
-def device_span(name, width):
-    """The Activ y range of a device of this width in row name."""
+def device_span(name, width, bottom=False):
+    """The Activ y range of a device of this width in row name, at the row's bottom where asked."""
     low, high = sticks.row_span(name)
-    return (round(high - width, 3), high) if ROW_SIDE[name] == "top" else (low, round(low + width, 3))
+    top = ROW_SIDE[name] == "top" and not bottom
+    return (round(high - width, 3), high) if top else (low, round(low + width, 3))
 
 
 def draw_devices(drawing, stick, netlist):
-    centres = place_columns(stick, {name: device.width for name, device in netlist.devices.items()})
+    widths = {name: device.width for name, device in netlist.devices.items()}
+    centres = place_columns(stick, widths)
+    bottoms = bottom_devices(stick, widths)
     posts = [post * t.SITE_WIDTH for post in stick.posts]
     pads = {}            # gate net: [(column under the pad, row)]
     diffusion = {}       # (row, column): (low, high, net)
@@ -218,7 +288,7 @@ def draw_devices(drawing, stick, netlist):
             if column.kind != "gate":
                 continue
             device = netlist.devices[column.device]
-            low, high = device_span(name, device.width)
+            low, high = device_span(name, device.width, device.name in bottoms)
             x = centres[index]
             left, right = centres[index - 1], centres[index + 1]
             outer_left = left - (t.CONT / 2 + t.CONT_IN_ACTIV if row[index - 1].contacted else t.POLY_SPACE / 2)
@@ -235,13 +305,16 @@ def draw_devices(drawing, stick, netlist):
             # gate, with its pad over the neighbouring diffusion
             half = device.length / 2
             if name == "n":
-                drawing.add("GatPoly", x - half, low - t.POLY_ENDCAP, x + half, pad_high)
+                drawing.gate(column.net, x - half, low - t.POLY_ENDCAP, x + half, pad_high)
             else:
-                drawing.add("GatPoly", x - half, pad_low, x + half, high + t.POLY_ENDCAP)
+                drawing.gate(column.net, x - half, pad_low, x + half, high + t.POLY_ENDCAP)
+            if column.pad == "^":
+                draw_bridges(drawing, row, index, centres, half, (pad_low, pad_high))
+                continue
             host = index - 1 if column.pad == "<" else index + 1
             reach = t.CONT / 2 + t.CONT_IN_POLY
-            drawing.add("GatPoly", min(centres[host] - reach, x - half), pad_low, max(centres[host] + reach, x + half), pad_high)
-            drawing.contact(centres[host] - t.CONT / 2, contact_y)
+            drawing.gate(column.net, min(centres[host] - reach, x - half), pad_low, max(centres[host] + reach, x + half), pad_high)
+            drawing.poly_contact(column.net, centres[host] - t.CONT / 2, contact_y)
             pads.setdefault(column.net, []).append((host, name))
             hosts[(name, host)] = column.net
 
@@ -252,6 +325,15 @@ def draw_devices(drawing, stick, netlist):
             if inside:
                 drawing.add("pSD", left + t.PMOS_PSD_INSET, t.PMOS_PSD[0], right - t.PMOS_PSD_INSET, t.PMOS_PSD[1])
     return centres, pads, diffusion, hosts
+
+
+def draw_bridges(drawing, row, index, centres, half, band):
+    """Joins a pad-less gate in the pad band to each gate of its net one diffusion column away."""
+    column = row[index]
+    for other in (index - 2, index + 2):
+        if 0 <= other < len(row) and row[other].kind == "gate" and row[other].net == column.net:
+            drawing.gate(column.net, min(centres[index], centres[other]) - half, band[0],
+                         max(centres[index], centres[other]) + half, band[1])
 
 
 @dataclasses.dataclass(frozen=True)
@@ -303,9 +385,21 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
         for index, name in places:
             terminals.setdefault(net, []).append(Terminal("pad", name, index, centres[index], *pad_metal(name)))
 
+    for net in sorted(set(stick.routes) - set(terminals)):
+        raise BuildError(f"{stick.cell}: route {net} has no contact or gate pad to start from")
     for net in sorted(set(terminals) - set(sticks.RAILS)):
-        route(drawing, stick, netlist, net, terminals, hosts)
+        if net in stick.routes:
+            draw_route(drawing, stick, netlist, net, terminals[net], centres)
+        else:
+            route(drawing, stick, netlist, net, terminals, hosts)
+    place_pins(drawing, stick, drawing.pins)
+    pinned = {net for net, *_ in drawing.pins}
+    for port in netlist.ports:
+        if port not in sticks.RAILS and port not in pinned:
+            raise BuildError(f"{stick.cell}: port {port} has no Metal1 strap to take its pin")
     check_spacing(drawing, stick)
+    check_poly(drawing, stick)
+    check_joined(drawing, stick)
 
 
 def route(drawing, stick, netlist, net, terminals, hosts):
@@ -338,16 +432,101 @@ def route(drawing, stick, netlist, net, terminals, hosts):
         reach.append((bar[1], bar[3]))
 
     y1, y2 = min(low for low, _ in reach), max(high for _, high in reach)
-    x1, x2 = x - half, x + half
+    drawing.wire(net, x - half, y1, x + half, y2)
     if net in netlist.ports:
-        # widen the strap over the nearest Metal2 track so that a Via1 fits
-        track = t.M2_OFFSET + round((x - t.M2_OFFSET) / t.M2_PITCH) * t.M2_PITCH
-        via = t.VIA1 / 2 + t.VIA1_ENCLOSURE
-        x1, x2 = min(x1, round(track - via, 3)), max(x2, round(track + via, 3))
+        drawing.pins.append((net, x, y1, y2))
+
+
+def place_pins(drawing, stick, pins):
+    """Widens each pin's strap over the nearer of its two nearest Metal2 tracks that keeps M1_SPACE
+    to every other net, so that a Via1 fits, and labels it there."""
+    half = t.M1_WIDTH / 2
+    via = t.VIA1 / 2 + t.VIA1_ENCLOSURE
+    for net, x, y1, y2 in pins:
         if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
             raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
-        drawing.labels.append((net, track, grid((y1 + y2) / 2)))
-    drawing.wire(net, x1, y1, x2, y2)
+        others = db.Region()
+        for other, region in drawing.metal.items():
+            if other != net:
+                others += region
+        below = t.M2_OFFSET + math.floor((x - t.M2_OFFSET) / t.M2_PITCH + 1e-9) * t.M2_PITCH
+        tracks = [track for track in (below, below - t.M2_PITCH, below + t.M2_PITCH) if abs(track - x) < t.M2_PITCH + 1e-9]
+        tracks.sort(key=lambda track: abs(track - x))
+        for track in tracks:
+            strap = box(min(x - half, round(track - via, 3)), y1, max(x + half, round(track + via, 3)), y2)
+            if others.merged().separation_check(db.Region(strap), nm(t.M1_SPACE)).is_empty() and (others & db.Region(strap)).is_empty():
+                drawing.metal[net].insert(strap)
+                drawing.labels.append((net, round(track, 3), grid((y1 + y2) / 2)))
+                break
+        else:
+            raise BuildError(f"{stick.cell}: pin {net} at x = {x:.3f} um can't be widened over a Metal2 track "
+                             f"clear of the other nets")
+
+
+def level_span(stick, net, own, point):
+    """The y range of Metal1 at a point of a route."""
+    if point.level in ("n", "p"):
+        found = [terminal for terminal in own if terminal.row == point.level and terminal.index == point.column]
+        if not found:
+            raise BuildError(f"{stick.cell}: route {net} reaches column {point.column} in row {point.level}, "
+                             f"where {net} has no contact or gate pad")
+        return min(terminal.y1 for terminal in found), max(terminal.y2 for terminal in found)
+    if point.level in ("npad", "ppad"):
+        return pad_metal(point.level[0])
+    if point.level in t.CHANNEL_TRACKS:
+        return t.CHANNEL_TRACKS[point.level]
+    middle = sum(t.HIGH_POLY[point.level]) / 2
+    return middle - t.CONT / 2, middle + t.CONT / 2
+
+
+def draw_route(drawing, stick, netlist, net, own, centres):
+    """Draws a net as its stick's routes say: the straps over its contacts and pads, then each path."""
+    half = t.M1_WIDTH / 2
+    for terminal in own:
+        drawing.wire(net, terminal.x - half, terminal.y1, terminal.x + half, terminal.y2)
+    straps = []
+    for path in stick.routes[net]:
+        for before, point in zip(path, path[1:]):
+            if point.poly:
+                draw_run(drawing, stick, net, before, point, centres)
+                continue
+            low, high = level_span(stick, net, own, before), level_span(stick, net, own, point)
+            x1, x2 = sorted((centres[before.column], centres[point.column]))
+            y1, y2 = min(low[0], high[0]), max(low[1], high[1])
+            drawing.wire(net, x1 - half, y1, x2 + half, y2)
+            if x1 == x2:
+                straps.append((y2 - y1, x1, y1, y2))
+    if net in netlist.ports:
+        if not straps:
+            raise BuildError(f"{stick.cell}: route {net} has no vertical run for its pin")
+        _, x, y1, y2 = max(straps)
+        drawing.pins.append((net, x, y1, y2))
+
+
+def draw_run(drawing, stick, net, start, end, centres):
+    """A poly run of a route, with a contact and Metal1 landing at each end, or the gate it ends on."""
+    low, high = t.JUMPER_POLY if end.level == "t2" else t.HIGH_POLY[end.level]
+    reach = t.CONT / 2 + t.CONT_IN_POLY
+    edges = []
+    for point in (start, end):
+        x = centres[point.column]
+        row = stick.rows.get("p", []) if point.level in t.HIGH_POLY else []
+        column = row[point.column] if point.column < len(row) else None
+        if column is not None and column.kind == "gate":
+            if column.net != net:
+                raise BuildError(f"{stick.cell}: route {net} ends its poly on the gate of {column.device}, "
+                                 f"which is {column.net}")
+            # the gate's poly goes on up to the run
+            drawing.gate(net, x - t.GATE_LENGTH / 2, t.PMOS_ROW[0], x + t.GATE_LENGTH / 2, high)
+            edges.append((x - t.GATE_LENGTH / 2, x + t.GATE_LENGTH / 2))
+            continue
+        middle = (low + high) / 2
+        drawing.poly_contact(net, x - t.CONT / 2, middle - t.CONT / 2)
+        drawing.wire(net, x - t.CONT / 2 - t.M1_ENDCAP, middle - t.CONT / 2, x + t.CONT / 2 + t.M1_ENDCAP, middle + t.CONT / 2)
+        edges.append((x - reach, x + reach))
+    x1, x2 = min(edge[0] for edge in edges), max(edge[1] for edge in edges)
+    drawing.gate(net, x1, low, x2, high)
+    drawing.runs.insert(box(x1, low, x2, high))
 
 
 def choose_spine(stick, net, terminals, hosts):
@@ -407,6 +586,46 @@ def check_spacing(drawing, stick):
             if close is not None:
                 raise BuildError(f"{stick.cell}: nets {name} and {other} come within {t.M1_SPACE} um of each other in "
                                  f"Metal1 near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+
+
+def check_poly(drawing, stick):
+    """Stops the build where poly runs come near Activ, or two nets' poly within POLY_SPACE."""
+    activ = drawing.regions["Activ"].merged()
+    near = drawing.runs.merged().sized(nm(t.POLY_TO_ACTIV)) & activ
+    if not near.is_empty():
+        centre = near.bbox().center()
+        raise BuildError(f"{stick.cell}: a poly run comes within {t.POLY_TO_ACTIV} um of Activ near "
+                         f"x = {centre.x / 1000:.3f}, y = {centre.y / 1000:.3f} um")
+    nets = sorted(drawing.poly)
+    for first, name in enumerate(nets):
+        for other in nets[first + 1:]:
+            a, b = drawing.poly[name].merged(), drawing.poly[other].merged()
+            close = (a & b) if not (a & b).is_empty() else a.separation_check(b, nm(t.POLY_SPACE)).polygons()
+            if not close.is_empty():
+                centre = close.bbox().center()
+                raise BuildError(f"{stick.cell}: the poly of {name} and {other} come within {t.POLY_SPACE} um of "
+                                 f"each other near x = {centre.x / 1000:.3f}, y = {centre.y / 1000:.3f} um")
+
+
+def check_joined(drawing, stick):
+    """Stops the build where a signal net's Metal1 and poly, joined at its poly contacts, are not one piece."""
+    for net in sorted((set(drawing.metal) | set(drawing.poly)) - set(sticks.RAILS)):
+        pieces = [polygon for polygon in drawing.metal.get(net, db.Region()).merged().each()]
+        pieces += [polygon for polygon in drawing.poly.get(net, db.Region()).merged().each()]
+        parent = list(range(len(pieces)))
+
+        def root(k):
+            while parent[k] != k:
+                parent[k] = parent[parent[k]]
+                k = parent[k]
+            return k
+        for contact in drawing.poly_contacts.get(net, []):
+            touching = [k for k, polygon in enumerate(pieces) if polygon.touches(contact)]
+            for k in touching[1:]:
+                parent[root(k)] = root(touching[0])
+        count = len({root(k) for k in range(len(pieces))})
+        if count > 1:
+            raise BuildError(f"{stick.cell}: net {net} is drawn in {count} pieces that its Metal1 and poly do not join")
 
 
 def generate(cell, cdl_path, folder=None):

@@ -1,4 +1,5 @@
-"""Pre-emphasis path study: the block's pulse path at schematic level, over the study corners."""
+"""Pre-emphasis path study: the block's pulse path over the study corners, at schematic level and
+with the drawn cells as signoff extracts them."""
 
 import argparse
 import concurrent.futures
@@ -16,12 +17,14 @@ from kadelo import ROOT, BuildError, cdl
 
 STUDY_DIR = ROOT / "studies" / "pulse_path"
 OUT_DIR = ROOT / "build" / "studies" / "pulse_path"
+EXTRACTED_DIR = ROOT / "build" / "extracted"
 
 # every file whose change can move a figure of the report
 INPUTS = ("cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netlist.py", "cells/NOR2_X2/netlist.py",
           "cells/BUF_X2/netlist.py", "cells/INV_X1/netlist.py", "studies/pulse_path/cells/INV_X2/netlist.py",
           "studies/pulse_path/study.toml", "kadelo/devices.py", "kadelo/netlist.py", "kadelo/cdl.py",
-          "kadelo/pulsepath.py")
+          "kadelo/pulsepath.py", "cells/DLYP_X1/stick.yaml", "kadelo/stick.py", "kadelo/layout.py",
+          "kadelo/template.py")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -105,6 +108,7 @@ class Design:
     nor_delay: tuple = ()
     note: str = ""
     chain: tuple = ("DLYP_X1", "DLYP_X1", "DLYP_X1")
+    extracted: tuple = ()  # cells taken from the netlists that signoff extract writes
 
 
 # cells of the path, the cells a data delay may use, and the study's own driver
@@ -113,6 +117,7 @@ DELAY_CELLS = {"BUF_X2": False, "INV_X1": True}
 DRIVER = "INV_X2"
 DRIVER_DIR = STUDY_DIR / "cells"
 DESIGN_KEYS = {"name", "sizes", "nand_din", "nor_din", "data_delay", "nand_delay", "nor_delay", "note", "chain"}
+EXTRACTED_KEYS = {"name", "cells", "note"}
 DELAY_KEYS = ("data_delay", "nand_delay", "nor_delay")
 
 
@@ -136,8 +141,32 @@ def pwl(vdd):
     return " ".join(f"{time:.3f}p {volts:.4g}" for time, volts in points)
 
 
+@dataclasses.dataclass(frozen=True)
+class Extracted:
+    """A cell's extracted netlist, kept as signoff wrote it."""
+    cell: str
+    ports: list
+    text: str
+
+
+def read_extracted(cell, folder=EXTRACTED_DIR):
+    """The one subcircuit of a netlist that signoff extract wrote."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise BuildError(f"{cell}: no extracted netlist at {path}; run signoff extract signoff/kadelo.toml {cell}")
+    text = path.read_text()
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    ends = [line for line in text.splitlines() if line.strip().lower() in (".ends", f".ends {cell.lower()}")]
+    if len(heads) != 1 or len(ends) != 1 or len(heads[0]) < 2 or heads[0][1] != cell:
+        raise BuildError(f"{cell}: {path} must hold exactly one subcircuit, {cell}")
+    return Extracted(cell, heads[0][2:], text)
+
+
 def subckt(netlist):
-    """A parsed CDL netlist as an ngspice subcircuit; the kit's MOS models are subcircuits."""
+    """A parsed CDL netlist as an ngspice subcircuit; the kit's MOS models are subcircuits.
+    An extracted netlist goes in as it is."""
+    if isinstance(netlist, Extracted):
+        return netlist.text.strip()
     lines = [f".subckt {netlist.cell} {' '.join(netlist.ports)}"]
     for device in netlist.devices.values():
         model = "sg13_lv_nmos" if device.kind == "n" else "sg13_lv_pmos"
@@ -342,8 +371,9 @@ def run_one(run_dir, text, init, vdd, where, ngspice="ngspice"):
     return figures
 
 
-def netlists_for(design, folder):
-    """CDL of each cell at the design's sizes, through the project's CDL writer, parsed back."""
+def netlists_for(design, folder, extracted_dir=EXTRACTED_DIR):
+    """CDL of each cell at the design's sizes, through the project's CDL writer, parsed back;
+    the design's extracted cells then come from the netlists that signoff extract wrote."""
     from kadelo import netlist as writer
 
     found = {}
@@ -352,10 +382,21 @@ def netlists_for(design, folder):
         text = writer.cdl_text(cell, sizes=sizes)
         (folder / f"{cell}.cdl").write_text(text)
         found[cell] = cdl.parse(text, cell)
+    use_extracted(found, design.extracted, folder, extracted_dir)
     text = writer.cdl_text(DRIVER, DRIVER_DIR)
     (folder / f"{DRIVER}.cdl").write_text(text)
     found[DRIVER] = cdl.parse(text, DRIVER)
     return found
+
+
+def use_extracted(netlists, cells, folder, extracted_dir=EXTRACTED_DIR):
+    """Puts the extracted netlist of each of cells in place of its CDL, and a copy in folder."""
+    for cell in cells:
+        found = read_extracted(cell, extracted_dir)
+        if found.ports != netlists[cell].ports:
+            raise BuildError(f"{cell}: the extracted netlist's ports {found.ports} are not the CDL's")
+        netlists[cell] = found
+        (Path(folder) / f"{cell}.spice").write_text(found.text)
 
 
 def run_design(design, out, workers, pdk_root, corners=CORNERS, ngspice="ngspice"):
@@ -475,8 +516,8 @@ def planted_swaps(shipped, planted, corners=CORNERS):
 
 # report
 
-def corner_table(corner, codes):
-    lines = [f"### {corner.name}", "",
+def corner_table(corner, codes, suffix=""):
+    lines = [f"### {corner.name}{suffix}", "",
              "| Code | Chain, din rise (ps) | Chain, din fall (ps) | Middle, out rise (ps) | Middle, out fall (ps) "
              "| rise_n width (ps) | fall width (ps) | rise_n peak, 010 | fall peak, 101 | fall return, 010 | rise_n return, 101 |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -557,7 +598,8 @@ def design(entry, where):
 
 
 def load_study(path):
-    """The shipped design, which takes its sizes from the netlists, and the tried ones."""
+    """The shipped design, which takes its sizes from the netlists, and the tried ones.
+    The shipped design with some cells extracted comes too, where the file has one."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -570,6 +612,24 @@ def load_study(path):
     shipped = design(data["shipped"], path)
     tried = [design(entry, path) for entry in data.get("tried", [])]
     return shipped, tried
+
+
+def load_extracted(path, shipped):
+    """The shipped design with the cells of the study file's [extracted] table taken from their
+    extracted netlists, or None where it has none."""
+    data = tomllib.loads(Path(path).read_text())
+    entry = data.get("extracted")
+    if entry is None:
+        return None
+    unknown = set(entry) - EXTRACTED_KEYS
+    cells = entry.get("cells")
+    if unknown or "name" not in entry or not isinstance(cells, list) or not cells:
+        raise BuildError(f"{path}: [extracted] needs a name and a list of cells, and has no other keys "
+                         f"(found {sorted(unknown)})")
+    bad = [cell for cell in cells if cell not in PATH_CELLS]
+    if bad:
+        raise BuildError(f"{path}: [extracted] names {bad[0]}, which is not a cell of the path")
+    return dataclasses.replace(shipped, name=entry["name"], note=entry.get("note", ""), extracted=tuple(cells))
 
 
 def planted(shipped):
@@ -589,22 +649,24 @@ def main(argv=None):
     parser.add_argument("--study", default=STUDY_DIR / "study.toml", type=Path)
     parser.add_argument("--out", default=OUT_DIR, type=Path)
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--only", choices=("shipped", "planted", "tried"), action="append",
+    parser.add_argument("--only", choices=("shipped", "planted", "tried", "extracted"), action="append",
                         help="run only these parts (all by default)")
     parser.add_argument("--tried", action="append", metavar="NAME", help="run only the tried entries so named")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    parts = args.only or ["shipped", "planted", "tried"]
+    parts = args.only or ["shipped", "planted", "tried", "extracted"]
     try:
         inputs = inputs_table()
         shipped, tried = load_study(args.study)
+        extracted = load_extracted(args.study, shipped)
         if args.tried:
             unknown = sorted(set(args.tried) - {entry.name for entry in tried})
             if unknown:
                 raise BuildError(f"{args.study} has no tried entry named {unknown[0]}")
             tried = [entry for entry in tried if entry.name in args.tried]
         found = {}
-        for part, designs in (("shipped", [shipped]), ("planted", [planted(shipped)]), ("tried", tried)):
+        for part, designs in (("shipped", [shipped]), ("planted", [planted(shipped)]), ("tried", tried),
+                              ("extracted", [extracted] if extracted else [])):
             if part not in parts:
                 continue
             for number, entry in enumerate(designs):
@@ -616,7 +678,7 @@ def main(argv=None):
                 print_corners(results, CORNERS)
                 print("\n".join(targets_table(worst)) + "\n")
                 sys.stdout.flush()
-        write_report(found, args.out / "pulse_path.md", inputs)
+        write_report(found, args.out / "pulse_path.md", inputs, extracted_table(found))
     except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -659,11 +721,35 @@ def read_inputs(text):
     return found
 
 
-def write_report(found, path, inputs):
+def extracted_table(found, folder=EXTRACTED_DIR):
+    """The SHA-256 of each extracted netlist that a run of this report read."""
+    cells = sorted({cell for entries in found.values() for entry, *_ in entries for cell in entry.extracted})
+    if not cells:
+        return []
+    return ["| Extracted netlist | SHA-256, first 16 digits |", "| --- | --- |",
+            *(f"| build/extracted/{cell}.spice | "
+              f"{hashlib.sha256((Path(folder) / f'{cell}.spice').read_bytes()).hexdigest()[:16]} |" for cell in cells)]
+
+
+def compare_table(schematic, extracted, corners=CORNERS):
+    """Each target's figure at each corner, at schematic level and extracted."""
+    lines = ["| Corner | " + " | ".join(f"{name}, schematic | extracted" for name, *_ in TARGETS) + " |",
+             "|" + " --- |" * (1 + 2 * len(TARGETS))]
+    for corner in corners:
+        cells = [corner.name]
+        for _, figure, *_ in TARGETS:
+            cells += [format_value(figure, schematic[corner.name][figure]),
+                      format_value(figure, extracted[corner.name][figure])]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def write_report(found, path, inputs, extracted_inputs=()):
     lines = ["# Pre-emphasis path study", "",
-             "Written by kadelo/pulsepath.py (make pulse-path) from these inputs, at schematic level, "
-             "with the kit's ngspice models and one ngspice thread for each run.", "",
-             *inputs, ""]
+             "Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit's ngspice "
+             "models and one ngspice thread for each run. Every cell is at schematic level except where a "
+             "section says it is extracted.", "",
+             *inputs, "", *extracted_inputs, ""]
     if "shipped" in found:
         entry, results, per_corner, worst = found["shipped"][0]
         lines += ["## Shipped design", "",
@@ -684,6 +770,16 @@ def write_report(found, path, inputs):
             lines.append(f"| {corner} | {before:.2f} | {after:.2f} | {verdict} | {middle['rise']:.2f} "
                          f"| {middle['fall']:.2f} |")
         lines.append("")
+    if "extracted" in found:
+        entry, results, per_corner, worst = found["extracted"][0]
+        lines += ["## Extracted cells", "",
+                  f"The shipped design with {', '.join(entry.extracted)} from its extracted netlist "
+                  f"({entry.name}). {entry.note}".strip(), "", *targets_table(worst), "",
+                  "### Every corner, extracted", "", *summary_table(results, per_corner), ""]
+        if "shipped" in found:
+            lines += ["### Schematic and extracted", "", *compare_table(found["shipped"][0][2], per_corner), ""]
+        for corner in CORNERS:
+            lines += corner_table(corner, results[corner.name], ", extracted") + [""]
     if "tried" in found:
         lines += ["## Tried sizes", "", "Each figure is the worst over the ten corners.", "", *tried_header()]
         rows = found.get("shipped", []) + found["tried"]

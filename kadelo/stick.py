@@ -3,11 +3,22 @@
 A row is a string of columns, left to right. A column is a diffusion net, a
 device (its gate), `|` where the diffusion breaks, or `.` where the row has
 nothing. A diffusion net written `~net` gets no contact, and a device may end
-in `<` or `>` to put its gate pad over the diffusion on that side (default `<`).
-Column i of one row stands above column i of the other.
+in `<` or `>` to put its gate pad over the diffusion on that side (default `<`),
+or in `^` for no pad: its poly joins a gate of the same net one column away in
+the pad band, or a route reaches it. Column i of one row stands above column i
+of the other.
+
+Routes, where given, draw a net's wiring instead of the router. Each is a list
+of paths, and a path is a string of points, COLUMN LEVEL, joined in Metal1 by
+straight runs; a point written ~COLUMN LEVEL is reached in poly instead. The
+levels are n and p (the net's contact or gate pad in that row), npad and ppad
+(the gate pad bands), the channel tracks t1, t2 and t3, and the high poly
+tracks hp1 and hp2. Poly runs along t2, hp1 or hp2, with a contact where it
+meets Metal1; one that ends over a pad-less PMOS gate joins that gate's poly.
 """
 
 import dataclasses
+import re
 from pathlib import Path
 
 import yaml
@@ -16,7 +27,11 @@ from kadelo import CELLS_DIR, BuildError, template
 from kadelo.cdl import Netlist
 
 RAILS = ("VDD", "VSS")
-KEYS = {"sites", "posts", "origin", "rows"}
+KEYS = {"sites", "posts", "origin", "rows", "routes"}
+METAL_LEVELS = ("npad", "ppad", *template.CHANNEL_TRACKS, *template.HIGH_POLY)
+POLY_LEVELS = ("t2", *template.HIGH_POLY)
+LEVELS = ("n", "p", *METAL_LEVELS)
+POINT = re.compile(r"^(~?)(\d+)(" + "|".join(sorted(LEVELS, key=len, reverse=True)) + r")$")
 
 
 def row_span(name):
@@ -33,6 +48,13 @@ class Column:
     pad: str = "<"
 
 
+@dataclasses.dataclass(frozen=True)
+class Point:
+    column: int
+    level: str
+    poly: bool = False     # reached from the point before in poly
+
+
 @dataclasses.dataclass
 class Stick:
     cell: str
@@ -40,6 +62,7 @@ class Stick:
     posts: list
     origin: float
     rows: dict             # n, p: [Column]
+    routes: dict = dataclasses.field(default_factory=dict)   # net: [[Point]]
 
     @property
     def width(self):
@@ -96,6 +119,7 @@ def parse(cell, data, netlist):
     check_columns(stick)
     check_devices(stick, netlist)
     check_nets(stick, netlist)
+    stick.routes = parse_routes(stick, data.get("routes"), netlist)
     if sites == 1 and stick.columns:
         fail(cell, "a one-site cell draws solid ties and has no room for devices")
     return stick
@@ -124,9 +148,9 @@ def parse_row(cell, name, words, netlist):
             columns.append(Column("break"))
         elif word == ".":
             columns.append(Column("empty"))
-        elif word.rstrip("<>") in netlist.devices:
-            device = netlist.devices[word.rstrip("<>")]
-            pad = word[-1] if word[-1] in "<>" else "<"
+        elif word.rstrip("<>^") in netlist.devices:
+            device = netlist.devices[word.rstrip("<>^")]
+            pad = word[-1] if word[-1] in "<>^" else "<"
             columns.append(Column("gate", device.gate, device.name, pad=pad))
         else:
             net = word.lstrip("~")
@@ -189,3 +213,43 @@ def check_nets(stick, netlist):
     for port in netlist.ports:
         if port not in RAILS and not any(port in (device.drain, device.gate, device.source) for device in netlist.devices.values()):
             fail(stick.cell, f"port {port} reaches no device")
+
+
+def parse_routes(stick, routes, netlist):
+    """The routes of a stick, each point checked against its columns and levels."""
+    if routes is None:
+        return {}
+    if not isinstance(routes, dict):
+        fail(stick.cell, "routes must be a mapping of nets to lists of paths")
+    found = {}
+    for net, paths in routes.items():
+        if net not in netlist.nets or net in RAILS:
+            fail(stick.cell, f"route {net} is not a signal net of the netlist")
+        if not isinstance(paths, list) or not paths or not all(isinstance(path, str) for path in paths):
+            fail(stick.cell, f"route {net} must be a list of paths, each a string of points")
+        found[net] = [parse_path(stick, net, path) for path in paths]
+    return found
+
+
+def parse_path(stick, net, text):
+    points = []
+    for word in text.split():
+        match = POINT.match(word)
+        if not match:
+            fail(stick.cell, f"route {net}: {word} is not a point (COLUMN LEVEL, with a level of {', '.join(LEVELS)})")
+        column = int(match.group(2))
+        if column >= stick.columns:
+            fail(stick.cell, f"route {net}: column {column} is past the last column, {stick.columns - 1}")
+        points.append(Point(column, match.group(3), bool(match.group(1))))
+    if len(points) < 2 or points[0].poly:
+        fail(stick.cell, f"route {net}: a path needs two points or more and starts in Metal1, not '{text}'")
+    for before, point in zip(points, points[1:]):
+        where = f"route {net}: {before.column}{before.level} to {point.column}{point.level}"
+        if point.poly:
+            if before.level != point.level or point.level not in POLY_LEVELS or before.column == point.column:
+                fail(stick.cell, f"{where} is no run along {', '.join(POLY_LEVELS)} in poly")
+        elif before.column != point.column and (before.level != point.level or point.level not in METAL_LEVELS):
+            fail(stick.cell, f"{where} is neither straight up nor along one of {', '.join(METAL_LEVELS)}")
+        elif before == point:
+            fail(stick.cell, f"{where} goes nowhere")
+    return points

@@ -28,6 +28,14 @@ PMOS_GATE_PADS = (3.07, 3.37)
 PMOS_ROW = (3.44, 4.96)
 NTAP_TOP_BAR = (5.31, 5.61)
 
+# routing between the pad bands: three Metal1 tracks, M1.b from the pad metal and from each
+# other, and a poly jumper under the middle one, Gat.d from both middle bars
+CHANNEL_TRACKS = {"t1": (2.01, 2.17), "t2": (2.38, 2.54), "t3": (2.72, 2.88)}
+JUMPER_POLY = (2.31, 2.61)
+
+# poly tracks above PMOS of up to 0.45 um, Gat.b from their gate ends and from each other
+HIGH_POLY = {"hp1": (4.25, 4.55), "hp2": (4.73, 5.03)}
+
 # rings
 POST_WIDTH = 0.30
 RING_HOLE_MIN = 0.21        # Act.b
@@ -42,6 +50,7 @@ NWELL_TOP = 5.85            # NTAP_TOP_BAR top plus NW.e
 
 # devices
 GATE_LENGTH = 0.13
+NMOS_TOP_MIN = 0.37         # narrower NMOS sit at the row's bottom, so a contact fits under a gate pad's strap
 POLY_ENDCAP = 0.18          # Gat.c
 POLY_SPACE = 0.18           # Gat.b
 POLY_TO_ACTIV = 0.07        # Gat.d
@@ -69,7 +78,8 @@ def problems(numbers=None):
     numbers = NUMBERS if numbers is None else numbers
     found = []
     for name, value in sorted(numbers.items()):
-        for part in value if isinstance(value, tuple) else (value,):
+        parts = value.values() if isinstance(value, dict) else (value,)
+        for part in [number for part in parts for number in (part if isinstance(part, tuple) else (part,))]:
             if isinstance(part, (int, float)) and abs(part / GRID - round(part / GRID)) > 1e-6:
                 found.append(f"{name} = {part} is off the {GRID} um grid")
     if nm(numbers["HEIGHT"]) != numbers["TRACKS"] * nm(numbers["TRACK"]):

@@ -159,7 +159,7 @@ def test_lef_without_macros(tmp_path, text):
 def test_kit_holds_every_pair():
     sizes = area.kit_sizes(area.KIT_LEF)
     assert sizes["sg13g2_inv_1"] == (1440, 3780)
-    assert all(name in sizes for names in area.KIT_CELLS.values() for name in names)
+    assert all(name in sizes for kits in area.KIT_CELLS.values() for names in kits for name in names)
 
 
 def test_main_fails_with_message(tmp_path, kit, capsys):
@@ -169,3 +169,23 @@ def test_main_fails_with_message(tmp_path, kit, capsys):
                       "--out", str(tmp_path / "area.md")]) == 1
     assert "error: FILL1: no GDS at" in capsys.readouterr().err
     assert not (tmp_path / "area.md").exists()
+
+
+def test_cell_beside_two_sets_of_kit_cells(tmp_path, kit):
+    # 2 x 1.44 um = 2.88 um of inverters; the kit LEF here has no delay gate
+    draw(tmp_path, "DLYP_X1", 6240, [(520, 5720)])
+    with pytest.raises(BuildError, match="DLYP_X1: kit cell sg13g2_dlygate4sd1_1 is not in"):
+        rows(tmp_path, kit)
+    kit.write_text(KIT.replace("END LIBRARY", "MACRO sg13g2_dlygate4sd1_1\n  SIZE 3.84 BY 3.78 ;\n"
+                                               "END sg13g2_dlygate4sd1_1\nEND LIBRARY"))
+    found = rows(tmp_path, kit)
+    assert [(row.cell, row.kit_width) for row in found] == [("DLYP_X1", 3840), ("DLYP_X1", 3 * 1440)]
+    text = area.report(found)
+    assert "| DLYP_X1 | 13 | 6.24 | 34.07 | 5.20 | 13 | 6.24 | 3 x sg13g2_inv_1 | 4.32 | 16.33 | 2.09 |" in text
+    assert "| sg13g2_dlygate4sd1_1 | 3.84 | 14.52 | 2.35 |" in text
+    assert text.count("three inverters, whose areas are summed") == 1
+
+
+def test_kit_names_count_repeats():
+    assert area.kit_name(("sg13g2_inv_1",) * 3) == "3 x sg13g2_inv_1"
+    assert area.kit_name(("sg13g2_tiehi", "sg13g2_tielo")) == "sg13g2_tiehi + sg13g2_tielo"

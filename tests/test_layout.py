@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
+import yaml
 
-from kadelo import BuildError, layout, template
+from kadelo import ROOT, BuildError, layout, template
 
 INV_X1 = "sites: 4\norigin: {origin}\nrows:\n  n: VSS mn Y\n  p: VDD mp Y\n"
 
@@ -131,7 +132,8 @@ def test_pins_at_the_metal1_space(tmp_path, cases):
 
 
 def test_pins_just_under_the_metal1_space(tmp_path, cases):
-    with pytest.raises(BuildError, match="INV_X1: nets A and Y come within 0.18 um of each other in Metal1"):
+    # A's nearer track brings it within M1_SPACE of Y, and the farther one of the VSS post strap
+    with pytest.raises(BuildError, match="INV_X1: pin A at x = 0.570 um can't be widened over a Metal2 track"):
         draw(tmp_path, cases, INV_X1.format(origin=0.42))
 
 
@@ -169,3 +171,121 @@ def test_read_cell(tmp_path):
     coarse.write(str(tmp_path / "coarse.gds"))
     with pytest.raises(BuildError, match="database unit of 0.005 um, not 0.001"):
         layout.read_cell("INV_X1", tmp_path / "coarse.gds")
+
+
+def test_pin_takes_the_farther_track_when_the_nearer_is_blocked(tmp_path, cases):
+    # Y at 1.36 um: the track at 1.20 um brings it within M1_SPACE of A, so it takes 1.68 um
+    drawn = draw(tmp_path, cases, INV_X1.format(origin=0.70).replace("sites: 4", "sites: 5"))
+    assert labels(drawn, "INV_X1")["Y"].x == 1680
+    assert pieces(drawn, "INV_X1", "Y").separation_check(pieces(drawn, "INV_X1", "A"),
+                                                         template.nm(template.M1_SPACE)).is_empty()
+
+
+@pytest.mark.parametrize("width, bottom", [(0.36, 500), (0.37, 1110)])
+def test_narrow_nmos_sits_at_the_row_bottom(tmp_path, width, bottom):
+    # under NMOS_TOP_MIN no contact fits below the strap of a gate pad over the source
+    (tmp_path / "INV_X1.cdl").write_text(f".SUBCKT INV_X1 A Y VDD VSS\nMmn Y A VSS VSS sg13_lv_nmos W={width}u L=0.13u\n"
+                                         "Mmp Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u\n.ENDS\n")
+    (tmp_path / "INV_X1").mkdir()
+    (tmp_path / "INV_X1" / "stick.yaml").write_text(INV_X1.format(origin=0.54))
+    drawn = layout.generate("INV_X1", tmp_path / "INV_X1.cdl", folder=tmp_path)
+    nmos = region(drawn, "INV_X1", (1, 0)) & db.Region(db.Box(300, 400, 1700, 1600))
+    assert nmos.bbox().bottom == bottom
+    assert not (region(drawn, "INV_X1", (6, 0)) & nmos).is_empty()
+
+
+# DLYP_X1: routes, poly runs, pad-less gates
+
+DLYP_CDL = "pulse_path/DLYP_X1.cdl"     # the CDL of today's netlist, which test_pulsepath.py holds current
+
+
+def dlyp_stick(**routes):
+    """The committed DLYP_X1 stick, with some routes replaced."""
+    data = yaml.safe_load((ROOT / "cells" / "DLYP_X1" / "stick.yaml").read_text())
+    data["routes"].update(routes)
+    return yaml.safe_dump(data)
+
+
+def draw_dlyp(tmp_path, cases, stick=None, cdl_text=None):
+    (tmp_path / "DLYP_X1").mkdir(exist_ok=True)
+    (tmp_path / "DLYP_X1" / "stick.yaml").write_text(stick or dlyp_stick())
+    (tmp_path / "DLYP_X1.cdl").write_text(cdl_text or (cases / DLYP_CDL).read_text())
+    return layout.generate("DLYP_X1", tmp_path / "DLYP_X1.cdl", folder=tmp_path)
+
+
+def test_delay_cell(tmp_path, cases):
+    drawn = draw_dlyp(tmp_path, cases)
+    found = labels(drawn, "DLYP_X1")
+    assert set(found) == {"A", "B0", "B1", "Y", "VDD", "VSS"}
+    for pin in ("A", "B0", "B1", "Y"):
+        assert (found[pin].x - template.nm(template.M2_OFFSET)) % template.nm(template.M2_PITCH) == 0
+        assert pieces(drawn, "DLYP_X1", pin).count() == 1
+    # the B1 jumper between the middle bars is contacted at both ends, and each run above
+    # the PMOS at one end, where the other joins a gate
+    poly, contacts = region(drawn, "DLYP_X1", (5, 0)), region(drawn, "DLYP_X1", (6, 0))
+    for (low, high), count in ((template.JUMPER_POLY, 2), (template.HIGH_POLY["hp1"], 1), (template.HIGH_POLY["hp2"], 1)):
+        band = poly & db.Region(db.Box(0, template.nm(low), 6240, template.nm(high)))
+        runs = band.interacting(contacts)
+        assert runs.count() == 1 and (contacts & runs).count() == count
+
+
+def test_b0_finger_as_wide_as_its_row_draws(tmp_path, cases):
+    # the planted fault dlyp_b0_finger must still build
+    text = (cases / DLYP_CDL).read_text().replace("Mmn0 nf B0 VSS VSS sg13_lv_nmos W=0.3u", "Mmn0 nf B0 VSS VSS sg13_lv_nmos W=0.98u")
+    drawn = draw_dlyp(tmp_path, cases, cdl_text=text)
+    gates = region(drawn, "DLYP_X1", (5, 0)) & region(drawn, "DLYP_X1", (1, 0))
+    assert 980 in {box.bbox().height() for box in gates.each()}
+
+
+def test_gates_off_the_activ_that_a_neighbour_adds(tmp_path, cases):
+    # nf between mn1b (0.30 um, at the row's bottom) and mnx (0.80 um, at its top): each gate's poly
+    # keeps POLY_TO_ACTIV from the part of the column that only the other device's Activ covers
+    drawn = draw_dlyp(tmp_path, cases)
+    activ, poly = region(drawn, "DLYP_X1", (1, 0)), region(drawn, "DLYP_X1", (5, 0))
+    space = template.nm(template.POLY_TO_ACTIV)
+    # x windows from mn1b's gate to mnx's, in the strip under mnx's Activ and above mn1b's
+    gates = (poly & activ & db.Region(db.Box(3800, 500, 5000, 1480))).each()
+    left, right = sorted(box.bbox().center().x for box in gates if box.bbox().height() in (300, 800))[-2:]
+    for window in (db.Box(left + 100, 400, right + 100, 670), db.Box(left - 100, 810, right - 100, 1480)):
+        field, near = (poly - activ) & db.Region(window), activ & db.Region(window)
+        assert not field.is_empty() and not near.is_empty()
+        assert field.separation_check(near, space).is_empty()
+        assert not field.separation_check(near, space + 1).is_empty()
+
+
+@pytest.mark.parametrize("routes, message", [
+    ({"Y": ["13n 13p"]}, "route Y reaches column 13 in row n, where Y has no contact or gate pad"),
+    ({"B1": ["2n 2p"]}, "net B1 is drawn in 2 pieces that its Metal1 and poly do not join"),
+    ({"B0N": ["4n 4p 4hp1 ~9hp1"]}, "route B0N ends its poly on the gate of mp1a, which is B1N"),
+    ({"B0N": ["4n 4p 4hp2 ~7hp2"]}, "the poly of B0N and B1N come within 0.18 um of each other"),
+    ({"B0N": ["4n 4p 4hp1 ~7hp1", "7p 7ppad"]}, "route B0N reaches column 7 in row p, where B0N has no"),
+])
+def test_routes_that_can_not_be_drawn(tmp_path, cases, routes, message):
+    with pytest.raises(BuildError, match=message):
+        draw_dlyp(tmp_path, cases, dlyp_stick(**routes))
+
+
+def test_poly_run_near_activ(tmp_path, cases, monkeypatch):
+    # hp1 lowered to 0.01 um above the 0.45 um PMOS
+    monkeypatch.setitem(template.HIGH_POLY, "hp1", (3.90, 4.20))
+    with pytest.raises(BuildError, match="DLYP_X1: a poly run comes within 0.07 um of Activ"):
+        draw_dlyp(tmp_path, cases)
+
+
+@pytest.mark.parametrize("width, bottom", [(0.67, True), (0.68, False)])
+def test_strip_at_the_bottom_where_a_column_would_split(tmp_path, cases, width, bottom):
+    # mn0 between two 0.30 um fingers at the row's bottom: under 0.68 um at the top it would not
+    # meet their Activ, so the whole strip moves down and each column stays one piece
+    text = (cases / DLYP_CDL).read_text().replace("Mmn0 nf B0 VSS VSS sg13_lv_nmos W=0.3u",
+                                                  f"Mmn0 nf B0 VSS VSS sg13_lv_nmos W={width}u")
+    drawn = draw_dlyp(tmp_path, cases, cdl_text=text)
+    nmos = region(drawn, "DLYP_X1", (1, 0)) & db.Region(db.Box(1550, 400, 5900, 1600))
+    assert nmos.count() == 1
+    gates = region(drawn, "DLYP_X1", (5, 0)) & nmos
+    finger = next(box.bbox() for box in gates.each() if box.bbox().height() == template.nm(width))
+    assert (finger.bottom == 500) == bottom and (finger.top == 1480) != bottom
+
+
+def test_port_without_a_pad_or_route(tmp_path, cases):
+    with pytest.raises(BuildError, match="INV_X1: port A has no Metal1 strap to take its pin"):
+        draw(tmp_path, cases, "sites: 4\norigin: 0.54\nrows:\n  n: VSS mn^ Y\n  p: VDD mp^ Y\n")

@@ -469,3 +469,80 @@ def test_summary_table_has_every_corner():
     lines = pp.summary_table(found, pp.summary(found)[0])
     assert len(lines) == 2 + len(pp.CORNERS)
     assert lines[2].startswith("| tt_1p20V_m40C | 100.0 | 130.0 | 80.0 | 75.0 | 110.0 | 1.000 | 1.000 | 3.33 | 10.00 |")
+
+
+# extracted cells
+
+def test_extracted_netlist_goes_in_as_written(cases):
+    found = pp.read_extracted("DLYP_X1", cases / "pulse_path")
+    assert found.ports == ["A", "B0", "B1", "Y", "VDD", "VSS"]
+    assert pp.subckt(found) == (cases / "pulse_path" / "DLYP_X1.spice").read_text().strip()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist at .*; run signoff extract signoff/kadelo.toml DLYP_X1"),
+    (".subckt INV_X1 A Y VDD VSS\n.ends INV_X1\n", "must hold exactly one subcircuit, DLYP_X1"),
+    (".subckt DLYP_X1 A Y\n.ends\n.subckt DLYP_X1 A Y\n.ends\n", "must hold exactly one subcircuit"),
+    (".subckt DLYP_X1 A B0 B1 Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n", "exactly one subcircuit"),
+])
+def test_extracted_netlist_refused(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "DLYP_X1.spice").write_text(text)
+    with pytest.raises(pp.BuildError, match=message):
+        pp.read_extracted("DLYP_X1", tmp_path)
+
+
+def case_netlists(cases):
+    from kadelo import cdl
+
+    return {cell: cdl.parse((cases / "pulse_path" / f"{cell}.cdl").read_text(), cell)
+            for cell in (*pp.PATH_CELLS, pp.DRIVER)}
+
+
+def test_extracted_cell_replaces_its_cdl(tmp_path, cases):
+    netlists = case_netlists(cases)
+    pp.use_extracted(netlists, ("DLYP_X1",), tmp_path, cases / "pulse_path")
+    assert isinstance(netlists["DLYP_X1"], pp.Extracted)
+    assert not isinstance(netlists["NAND2_X2"], pp.Extracted)
+    assert (tmp_path / "DLYP_X1.spice").read_text() == (cases / "pulse_path" / "DLYP_X1.spice").read_text()
+    assert "Xs2 y1 b0 b1 y2 vdd 0 DLYP_X1" in pp.deck(CORNER, "10", netlists, pp.Design("d"))
+
+
+def test_extracted_ports_must_be_the_cdls(tmp_path, cases):
+    text = (cases / "pulse_path" / "DLYP_X1.spice").read_text().replace("A B0 B1 Y", "A B1 B0 Y")
+    (tmp_path / "DLYP_X1.spice").write_text(text)
+    with pytest.raises(pp.BuildError, match="DLYP_X1: the extracted netlist's ports .* are not the CDL's"):
+        pp.use_extracted(case_netlists(cases), ("DLYP_X1",), tmp_path, tmp_path)
+
+
+def test_study_file_extracted_table(tmp_path):
+    (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\nnand_din = "B"\n'
+                                         '[extracted]\nname = "e"\ncells = ["DLYP_X1"]\nnote = "n"\n')
+    shipped, _ = pp.load_study(tmp_path / "study.toml")
+    found = pp.load_extracted(tmp_path / "study.toml", shipped)
+    assert (found.name, found.extracted, found.nand_din, found.note) == ("e", ("DLYP_X1",), "B", "n")
+    (tmp_path / "none.toml").write_text('[shipped]\nname = "s"\n')
+    assert pp.load_extracted(tmp_path / "none.toml", shipped) is None
+
+
+@pytest.mark.parametrize("table, message", [
+    ('name = "e"\n', "needs a name and a list of cells"),
+    ('name = "e"\ncells = []\n', "needs a name and a list of cells"),
+    ('cells = ["DLYP_X1"]\n', "needs a name and a list of cells"),
+    ('name = "e"\ncells = ["DLYP_X1"]\nsizes = 1\n', "no other keys \\(found \\['sizes'\\]\\)"),
+    ('name = "e"\ncells = ["INV_X1"]\n', "names INV_X1, which is not a cell of the path"),
+])
+def test_study_file_extracted_table_refused(tmp_path, table, message):
+    (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\n[extracted]\n' + table)
+    shipped, _ = pp.load_study(tmp_path / "study.toml")
+    with pytest.raises(pp.BuildError, match=message):
+        pp.load_extracted(tmp_path / "study.toml", shipped)
+
+
+def test_schematic_and_extracted_side_by_side():
+    schematic, extracted = results(), results({(pp.CORNERS[0].name, "11"): {"width_rise_n_ps": 70.0}})
+    lines = pp.compare_table(pp.summary(schematic)[0], pp.summary(extracted)[0])
+    assert len(lines) == 2 + len(pp.CORNERS)
+    first = [cell.strip() for cell in lines[2].strip("|").split("|")]
+    # the code-11 pulses are 80 and 75 ps wide at schematic level, 70 and 75 extracted
+    assert first[:3] == [pp.CORNERS[0].name, "80.0", "75.0"]

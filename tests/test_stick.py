@@ -1,7 +1,7 @@
 import pytest
 import yaml
 
-from kadelo import BuildError, cdl, stick
+from kadelo import ROOT, BuildError, cdl, stick
 
 
 def inverter(cases, name="INV_X1"):
@@ -112,3 +112,63 @@ def test_posts_too_far_apart_for_the_ties(cases):
 def test_one_site_cell_has_no_devices(cases):
     with pytest.raises(BuildError, match="a one-site cell draws solid ties"):
         parse(inverter(cases), "sites: 1\nrows:\n  n: VSS mn Y\n  p: VDD mp Y\n")
+
+
+# DLYP_X1 and its routes
+
+def delay_cell(cases, b0_width=None):
+    """The CDL of today's DLYP_X1 netlist, which test_pulsepath.py holds current, with the B0 NMOS resized."""
+    text = (cases / "pulse_path" / "DLYP_X1.cdl").read_text()
+    if b0_width is not None:
+        text = text.replace("Mmn0 nf B0 VSS VSS sg13_lv_nmos W=0.3u", f"Mmn0 nf B0 VSS VSS sg13_lv_nmos W={b0_width}u")
+    return cdl.parse(text, "DLYP_X1")
+
+
+def delay_stick(**routes):
+    data = yaml.safe_load((ROOT / "cells" / "DLYP_X1" / "stick.yaml").read_text())
+    data["routes"].update(routes)
+    return data
+
+
+def test_delay_cell_reads(cases):
+    found = stick.parse("DLYP_X1", delay_stick(), delay_cell(cases))
+    assert found.rows["p"][7].pad == "^" and found.rows["n"][15].pad == ">"
+    assert found.routes["B1"][1] == [stick.Point(2, "t2"), stick.Point(10, "t2", poly=True), stick.Point(10, "n")]
+
+
+def test_b0_finger_wider_than_its_row(cases):
+    with pytest.raises(BuildError, match="DLYP_X1: stick: device mn0 is 0.99 um wide, more than its row's 0.98 um"):
+        stick.parse("DLYP_X1", delay_stick(), delay_cell(cases, 0.99))
+
+
+def test_b0_finger_as_wide_as_its_row(cases):
+    assert stick.parse("DLYP_X1", delay_stick(), delay_cell(cases, 0.98)).cell == "DLYP_X1"
+
+
+@pytest.mark.parametrize("routes, message", [
+    ({"VSS": ["0n 0p"]}, "route VSS is not a signal net of the netlist"),
+    ({"Z": ["0n 0p"]}, "route Z is not a signal net"),
+    ({"Y": "14n 14p"}, "route Y must be a list of paths"),
+    ({"Y": []}, "route Y must be a list of paths"),
+    ({"Y": ["14n 14q"]}, "route Y: 14q is not a point"),
+    ({"Y": ["14n p"]}, "route Y: p is not a point"),
+    ({"Y": ["14n 17p"]}, "route Y: column 17 is past the last column, 16"),
+    ({"Y": ["14n"]}, "route Y: a path needs two points or more"),
+    ({"Y": ["~14n 14p"]}, "route Y: a path needs two points or more and starts in Metal1"),
+    ({"Y": ["14n 12p"]}, "route Y: 14n to 12p is neither straight up nor along one of"),
+    ({"Y": ["14n 12n"]}, "route Y: 14n to 12n is neither straight up"),
+    ({"Y": ["14t3 ~12t3"]}, "route Y: 14t3 to 12t3 is no run along t2, hp1, hp2 in poly"),
+    ({"Y": ["14t2 ~14p"]}, "route Y: 14t2 to 14p is no run"),
+    ({"Y": ["14t2 ~14t2"]}, "route Y: 14t2 to 14t2 is no run"),
+    ({"Y": ["14n 14n"]}, "route Y: 14n to 14n goes nowhere"),
+])
+def test_routes_refused(cases, routes, message):
+    with pytest.raises(BuildError, match=f"DLYP_X1: stick: {message}"):
+        stick.parse("DLYP_X1", delay_stick(**routes), delay_cell(cases))
+
+
+def test_routes_of_the_wrong_shape(cases):
+    data = delay_stick()
+    data["routes"] = ["Y"]
+    with pytest.raises(BuildError, match="routes must be a mapping of nets to lists of paths"):
+        stick.parse("DLYP_X1", data, delay_cell(cases))

@@ -1,14 +1,10 @@
 * DLYP_X1, written by kadelo/netlist.py from cells/DLYP_X1/netlist.py
 .SUBCKT DLYP_X1 A B0 B1 Y VDD VSS
 *.PININFO A:I B0:I B1:I Y:O VDD:B VSS:B
-Mmna1 Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u
-Mmpa1 Y A VDD VDD sg13_lv_pmos W=0.75u L=0.13u
-Mmnx1 Y A nf VSS sg13_lv_nmos W=0.4u L=0.13u
-Mmpx1 Y A hf VDD sg13_lv_pmos W=0.6u L=0.13u
-Mmna2 Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u
-Mmpa2 Y A VDD VDD sg13_lv_pmos W=0.75u L=0.13u
-Mmnx2 Y A nf VSS sg13_lv_nmos W=0.4u L=0.13u
-Mmpx2 Y A hf VDD sg13_lv_pmos W=0.6u L=0.13u
+Mmna Y A VSS VSS sg13_lv_nmos W=0.86u L=0.13u
+Mmpa Y A VDD VDD sg13_lv_pmos W=1.29u L=0.13u
+Mmnx Y A nf VSS sg13_lv_nmos W=0.8u L=0.13u
+Mmpx Y A hf VDD sg13_lv_pmos W=1.2u L=0.13u
 Mmn0 nf B0 VSS VSS sg13_lv_nmos W=0.3u L=0.13u
 Mmp0 hf B0N VDD VDD sg13_lv_pmos W=0.45u L=0.13u
 Mmn1a nf B1 VSS VSS sg13_lv_nmos W=0.3u L=0.13u

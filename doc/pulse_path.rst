@@ -160,13 +160,13 @@ din goes to pin A of both gates, the input nearest the output in each stack.
 The pulse gates use the widest fingers the rows allow, with two on the stacked
 side, because the pattern peaks at ss decide them. With the plan's DLYP_X1, a NAND2 with one 0.98 um NMOS per
 input (the widest single finger) gave a lowest pattern peak of 0.008 of VDD at
-ss, and two fingers 0.554. The smaller DLYP_X1 then lifts it to 0.918.
-Two fingers on the stacked side of a NAND2 or NOR2 put one input's fingers on
-both sides of the other's (B A A B), and the generator, which joins nets in
-Metal1 alone, can't cross them. The pulse gates are therefore cells of their
-own, NAND2_X2 and NOR2_X2, drawn in step 2 once the generator has a Metal2
-jumper. NAND2_X1 keeps its drawn X1 sizes for logic, and NOR2_X1 is its X1
-partner.
+ss, and two fingers 0.554. The smaller DLYP_X1 then lifts it to 0.928 at the
+shipped sizes. Two fingers on the stacked side of a NAND2 or NOR2 put one
+input's fingers on both sides of the other's (B A A B), so the outer input
+must cross the output's strap. The pulse gates are therefore cells of their
+own, NAND2_X2 and NOR2_X2, to be drawn in step 2, where a poly jumper between
+the middle bars, as DLYP_X1 has for B1, is the first thing to try. NAND2_X1
+keeps its drawn X1 sizes for logic, and NOR2_X1 is its X1 partner.
 
 DLYP_X1 is smaller than the plan's starting point (2 x 0.74 um base and
 branch). The first stage is the largest load on din, which only an X2 inverter
@@ -181,8 +181,9 @@ middle bars once (doc/template.rst). The branch keeps its 0.80 um. The base
 was first drawn at 0.98 um, the widest NMOS finger, and on its extracted
 netlist it missed two targets. The drawn fingers share their diffusion, where
 the schematic gives each one the model's full source and drain, so the drawn
-chain is faster, and faster chains have smaller code steps and, at ss, lower
-pattern peaks (a shorter y3 cuts the one-UI pulse sooner). We sized the base
+chain is faster. A faster chain has smaller code steps, and at ss its y3
+falls soon after the end of a one-UI bit and cuts that bit's pulse short, so
+the pattern peak drops too. We sized the base
 again on the extracted netlist. The table gives exploratory runs, each of the
 drawn and extracted cell at one base size, made with kadelo/pulsepath.py's
 ``run_design`` at ss -40, 27 and 125 C, ff -40 C and fs 125 C, except the first

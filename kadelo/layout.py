@@ -218,11 +218,11 @@ def bottom_devices(stick, widths):
     return found
 
 
-def place_columns(stick, widths=None):
+def place_columns(stick, widths=None, bottoms=None):
     """Centre x of every column, from the left Activ edge at the stick's origin."""
     widths = widths or {}
     tops = gate_tails(stick)
-    bottoms = bottom_devices(stick, widths)
+    bottoms = bottom_devices(stick, widths) if bottoms is None else bottoms
     lefts, rights = [], []
     for index in range(stick.columns):
         kind = stick.kind(index)
@@ -275,8 +275,8 @@ def device_span(name, width, bottom=False):
 
 def draw_devices(drawing, stick, netlist):
     widths = {name: device.width for name, device in netlist.devices.items()}
-    centres = place_columns(stick, widths)
     bottoms = bottom_devices(stick, widths)
+    centres = place_columns(stick, widths, bottoms)
     posts = [post * t.SITE_WIDTH for post in stick.posts]
     pads = {}            # gate net: [(column under the pad, row)]
     diffusion = {}       # (row, column): (low, high, net)
@@ -385,8 +385,9 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
         for index, name in places:
             terminals.setdefault(net, []).append(Terminal("pad", name, index, centres[index], *pad_metal(name)))
 
-    for net in sorted(set(stick.routes) - set(terminals)):
-        raise BuildError(f"{stick.cell}: route {net} has no contact or gate pad to start from")
+    unplaced = sorted(set(stick.routes) - set(terminals))
+    if unplaced:
+        raise BuildError(f"{stick.cell}: route {unplaced[0]} has no contact or gate pad to start from")
     for net in sorted(set(terminals) - set(sticks.RAILS)):
         if net in stick.routes:
             draw_route(drawing, stick, netlist, net, terminals[net], centres)
@@ -454,7 +455,7 @@ def place_pins(drawing, stick, pins):
         tracks.sort(key=lambda track: abs(track - x))
         for track in tracks:
             strap = box(min(x - half, round(track - via, 3)), y1, max(x + half, round(track + via, 3)), y2)
-            if others.merged().separation_check(db.Region(strap), nm(t.M1_SPACE)).is_empty() and (others & db.Region(strap)).is_empty():
+            if too_close(others, db.Region(strap), t.M1_SPACE) is None:
                 drawing.metal[net].insert(strap)
                 drawing.labels.append((net, round(track, 3), grid((y1 + y2) / 2)))
                 break
@@ -573,19 +574,34 @@ def blocked(bar, net, terminals, kind, row):
     return False
 
 
-def check_spacing(drawing, stick):
-    """Stops the build where two nets' Metal1 touch or come closer than M1_SPACE."""
-    nets = sorted(drawing.metal)
+def too_close(a, b, space):
+    """The box where two regions overlap, or else come closer than space, or None."""
+    a, b = a.merged(), b.merged()
+    overlap = a & b
+    if not overlap.is_empty():
+        return overlap.bbox()
+    pairs = a.separation_check(b, nm(space))
+    return None if pairs.is_empty() else pairs.bbox()
+
+
+def closest_nets(regions, space):
+    """The first two nets, by name, whose regions come within space, with where; or None."""
+    nets = sorted(regions)
     for first, name in enumerate(nets):
         for other in nets[first + 1:]:
-            a, b = drawing.metal[name].merged(), drawing.metal[other].merged()
-            close = (a & b).bbox() if not (a & b).is_empty() else None
-            if close is None:
-                pairs = a.separation_check(b, nm(t.M1_SPACE))
-                close = pairs.bbox() if not pairs.is_empty() else None
+            close = too_close(regions[name], regions[other], space)
             if close is not None:
-                raise BuildError(f"{stick.cell}: nets {name} and {other} come within {t.M1_SPACE} um of each other in "
-                                 f"Metal1 near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+                return name, other, close
+    return None
+
+
+def check_spacing(drawing, stick):
+    """Stops the build where two nets' Metal1 touch or come closer than M1_SPACE."""
+    found = closest_nets(drawing.metal, t.M1_SPACE)
+    if found:
+        name, other, close = found
+        raise BuildError(f"{stick.cell}: nets {name} and {other} come within {t.M1_SPACE} um of each other in "
+                         f"Metal1 near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
 
 
 def check_poly(drawing, stick):
@@ -596,15 +612,11 @@ def check_poly(drawing, stick):
         centre = near.bbox().center()
         raise BuildError(f"{stick.cell}: a poly run comes within {t.POLY_TO_ACTIV} um of Activ near "
                          f"x = {centre.x / 1000:.3f}, y = {centre.y / 1000:.3f} um")
-    nets = sorted(drawing.poly)
-    for first, name in enumerate(nets):
-        for other in nets[first + 1:]:
-            a, b = drawing.poly[name].merged(), drawing.poly[other].merged()
-            close = (a & b) if not (a & b).is_empty() else a.separation_check(b, nm(t.POLY_SPACE)).polygons()
-            if not close.is_empty():
-                centre = close.bbox().center()
-                raise BuildError(f"{stick.cell}: the poly of {name} and {other} come within {t.POLY_SPACE} um of "
-                                 f"each other near x = {centre.x / 1000:.3f}, y = {centre.y / 1000:.3f} um")
+    found = closest_nets(drawing.poly, t.POLY_SPACE)
+    if found:
+        name, other, close = found
+        raise BuildError(f"{stick.cell}: the poly of {name} and {other} come within {t.POLY_SPACE} um of "
+                         f"each other near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
 
 
 def check_joined(drawing, stick):

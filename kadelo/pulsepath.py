@@ -597,14 +597,17 @@ def design(entry, where):
                   *(tuple(entry.get(key, ())) for key in DELAY_KEYS), entry.get("note", ""), chain)
 
 
-def load_study(path):
-    """The shipped design, which takes its sizes from the netlists, and the tried ones.
-    The shipped design with some cells extracted comes too, where the file has one."""
-    path = Path(path)
+def read_study(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BuildError(f"{path} can't be read: {error}") from None
+
+
+def load_study(path):
+    """The shipped design, which takes its sizes from the netlists, and the tried ones."""
+    path = Path(path)
+    data = read_study(path)
     if "shipped" not in data:
         raise BuildError(f"{path}: no [shipped] table")
     if "sizes" in data["shipped"]:
@@ -617,8 +620,7 @@ def load_study(path):
 def load_extracted(path, shipped):
     """The shipped design with the cells of the study file's [extracted] table taken from their
     extracted netlists, or None where it has none."""
-    data = tomllib.loads(Path(path).read_text())
-    entry = data.get("extracted")
+    entry = read_study(path).get("extracted")
     if entry is None:
         return None
     unknown = set(entry) - EXTRACTED_KEYS
@@ -702,8 +704,13 @@ def fingerprints(root=ROOT):
         path = Path(root) / name
         if not path.is_file():
             raise BuildError(f"the study's input {name} is missing")
-        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+        found[name] = digest(path)
     return found
+
+
+def digest(path):
+    """The first 16 hex digits of a file's SHA-256."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
 def inputs_table(root=ROOT):
@@ -727,8 +734,7 @@ def extracted_table(found, folder=EXTRACTED_DIR):
     if not cells:
         return []
     return ["| Extracted netlist | SHA-256, first 16 digits |", "| --- | --- |",
-            *(f"| build/extracted/{cell}.spice | "
-              f"{hashlib.sha256((Path(folder) / f'{cell}.spice').read_bytes()).hexdigest()[:16]} |" for cell in cells)]
+            *(f"| build/extracted/{cell}.spice | {digest(Path(folder) / f'{cell}.spice')} |" for cell in cells)]
 
 
 def compare_table(schematic, extracted, corners=CORNERS):

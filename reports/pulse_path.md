@@ -14,10 +14,10 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit
 | kadelo/devices.py | 75fc98552af104a9 |
 | kadelo/netlist.py | 0dec9d3fb841e030 |
 | kadelo/cdl.py | 153f0fa9bf7be783 |
-| kadelo/pulsepath.py | d3c064d8e7d619a8 |
+| kadelo/pulsepath.py | 84e0ec316b562ff2 |
 | cells/DLYP_X1/stick.yaml | 10974e1417bb59f4 |
 | kadelo/stick.py | ab6e9eb5573bc22a |
-| kadelo/layout.py | c5126f73a7aedc5c |
+| kadelo/layout.py | 1a1286f134b0b8ab |
 | kadelo/template.py | e36a5a2c5cdaff3c |
 
 | Extracted netlist | SHA-256, first 16 digits |

@@ -264,9 +264,14 @@ Confirmation with the kit's DRC
 Signoff runs the kit's DRC on every cell and on abutted pairs in every flip.
 The template probe (``make probe``, ``kadelo/probe.py``) checks the numbers one
 at a time. It draws a probe inverter whose devices fill both rows and stand at
-the left post's limit, moves a single template number just past the rule that
-sets it, and runs the kit's KLayout DRC. Every probe made its rule fire, and the
-unchanged probe cell and a 25-site tap were clean; reports/template_probe.md
+the left post's limit, and moves a single template number just past the rule
+that sets it. Every probe cell is placed in one flat layout, in a row with
+25 um between neighbours, because the longest reach of a kit rule on our layers
+is 20 um (LU.a and LU.b). The kit's KLayout DRC runs once on that layout, and
+each violation counts for the probe whose box (its cell grown by 1 um) holds it.
+A violation in no box or across a box's edge stops the probe, because it would
+mean that one probe reached into another. Every probe made its rule fire, and
+the unchanged probe cell and a 25-site tap were clean; reports/template_probe.md
 lists each probe with the rules it fired. Each probe moved its number by the
 margin in the stack table plus one grid step of 0.005 um.
 

@@ -3,17 +3,22 @@
 The probe cell is an inverter whose devices fill both rows and stand at the
 left post's limit, with no ports but the rails, so that every edge of the stack
 is at its tightest. Each probe draws it with one number changed and must see
-the named rules fire; the unchanged cell must be clean.
+the named rules fire; the unchanged cell must be clean. Every probe is placed
+in one flat layout, GAP apart in a row, the kit's DRC runs once on it, and each
+marker is counted for the probe whose box holds it.
 """
 
 import argparse
-import concurrent.futures
 import dataclasses
 import os
+import re
+import signal
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+import klayout.db as db
 
 from kadelo import ROOT, BuildError, cdl, layout, stick
 from kadelo import template as t
@@ -22,6 +27,18 @@ DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayo
 CELL = "PROBE"
 STICK = {"sites": 4, "rows": {"n": "VSS mn Y", "p": "VDD mp Y"}}
 TIMEOUT = 600
+GAP = 25.0      # um between probes; the deck's longest reach on our layers is 20 um (LU.a, LU.b)
+MARGIN = 1.0    # um around each box, because an edge-pair marker can run a little past the shapes it measures
+
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+POINT = rf"{NUMBER},{NUMBER}"
+EDGE = rf"\({POINT};{POINT}\)"
+SHAPES = {
+    "edge-pair": re.compile(rf"{EDGE}[|/]{EDGE}"),
+    "polygon": re.compile(rf"\({POINT}(?:[;/]{POINT})*\)"),
+    "box": re.compile(EDGE),
+    "edge": re.compile(EDGE),
+}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,29 +102,56 @@ def probe_netlist():
 
 
 def draw(item):
-    """The probe cell with the item's change, as a klayout Layout."""
-    for number, value in TEMPLATE.items():
-        setattr(t, number, value)
-    if item.number not in (None, "sites"):
-        setattr(t, item.number, item.value)
-    drawing = layout.Drawing(CELL)
-    if item.number == "sites":
-        # tie probes have no devices, and skip the stick reader's own limits on purpose
-        ring = stick.Stick(CELL, item.value, [0, item.value], 0.0, {})
-        layout.draw_rings(drawing, ring, solid=False)
-        drawing.finish({"VDD", "VSS"})
+    """The probe cell with the item's change, as a klayout Layout. The template numbers are put back afterwards."""
+    try:
+        if item.number not in (None, "sites"):
+            setattr(t, item.number, item.value)
+        drawing = layout.Drawing(CELL)
+        if item.number == "sites":
+            # tie probes have no devices, and skip the stick reader's own limits on purpose
+            ring = stick.Stick(CELL, item.value, [0, item.value], 0.0, {})
+            layout.draw_rings(drawing, ring, solid=False)
+            drawing.finish({"VDD", "VSS"})
+            return drawing.layout
+        netlist = probe_netlist()
+        data = dict(STICK, origin=t.POST_WIDTH / 2 + t.ACTIV_SPACE)
+        found = stick.parse(CELL, data, netlist)
+        layout.draw_rings(drawing, found)
+        layout.draw_metal(drawing, found, netlist, *layout.draw_devices(drawing, found, netlist))
+        drawing.finish(set(netlist.ports))
         return drawing.layout
-    netlist = probe_netlist()
-    data = dict(STICK, origin=t.POST_WIDTH / 2 + t.ACTIV_SPACE)
-    found = stick.parse(CELL, data, netlist)
-    layout.draw_rings(drawing, found)
-    layout.draw_metal(drawing, found, netlist, *layout.draw_devices(drawing, found, netlist))
-    drawing.finish(set(netlist.ports))
-    return drawing.layout
+    finally:
+        for number, value in TEMPLATE.items():
+            setattr(t, number, value)
 
 
-def violations(report):
-    """{rule: count} from a KLayout report database. A missing or unreadable report raises BuildError."""
+def combine(probes):
+    """Every probe's cell, flat in one top cell and GAP apart in a row: (Layout, {name: box}).
+
+    A box is (left, bottom, right, top) of the drawn cell in nm, in top-cell coordinates.
+    """
+    combined = db.Layout()
+    combined.dbu = 0.001
+    top = combined.create_cell(CELL)
+    boxes, left = {}, 0
+    for item in probes:
+        drawn = draw(item)
+        cell = drawn.cell(CELL)
+        if cell is None or cell.bbox().empty():
+            raise BuildError(f"probe {item.name}: the drawing is empty, so it has no box")
+        if item.name in boxes:
+            raise BuildError(f"probe {item.name}: the name is used twice")
+        move = db.ICplxTrans(left - cell.bbox().left, 0)
+        for index in drawn.layer_indexes():
+            top.shapes(combined.layer(drawn.get_info(index))).insert(cell.begin_shapes_rec(index), move)
+        placed = cell.bbox().transformed(move)
+        boxes[item.name] = (placed.left, placed.bottom, placed.right, placed.top)
+        left = placed.right + t.nm(GAP)
+    return combined, boxes
+
+
+def read_items(report):
+    """(rule, item) of every violation in a KLayout report database. A missing or unreadable report raises BuildError."""
     report = Path(report)
     if not report.is_file():
         raise BuildError(f"probe: no DRC report at {report}")
@@ -118,36 +162,105 @@ def violations(report):
     items = root.find("items")
     if root.tag != "report-database" or root.find("categories") is None or items is None:
         raise BuildError(f"probe: DRC report {report} has no categories or items")
-    found = {}
+    pairs = []
     for item in items.findall("item"):
         rule = (item.findtext("category") or "").strip().strip("'")
         if not rule:
             raise BuildError(f"probe: DRC report {report} has an item with no rule")
+        pairs.append((rule, item))
+    return pairs
+
+
+def violations(report):
+    """{rule: count} from a KLayout report database."""
+    found = {}
+    for rule, _ in read_items(report):
         found[rule] = found.get(rule, 0) + 1
     return found
 
 
-def run(item, folder):
-    """Draws one probe and runs the kit's DRC on it: (name, {rule: count})."""
-    name = item.name
-    run_dir = folder / name
-    run_dir.mkdir(parents=True, exist_ok=True)
-    gds = run_dir / f"{CELL}.gds"
-    draw(item).write(str(gds))
+def extent(item, label):
+    """(left, bottom, right, top) in nm around every coordinate of a report item's values."""
+    if (item.findtext("cell") or "").strip() != CELL:
+        raise BuildError(f"probe: {label} is not in the top cell {CELL}")
+    values = [(value.text or "").strip() for value in item.findall("values/value")]
+    if not values:
+        raise BuildError(f"probe: {label} has no value")
+    xs, ys = [], []
+    for value in values:
+        kind, _, shape = value.partition(": ")
+        if kind not in SHAPES or not SHAPES[kind].fullmatch(shape):
+            raise BuildError(f"probe: {label} has a value that can't be read: {value!r}")
+        for x, y in re.findall(f"({NUMBER}),({NUMBER})", shape):
+            xs.append(t.nm(float(x)))
+            ys.append(t.nm(float(y)))
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def attribute(report, boxes):
+    """{name: {rule: count}}, each violation of the report counted for the probe whose box holds it.
+
+    The boxes are those of combine(), grown here by MARGIN. A probe without a box, and an
+    item that can't be read, lies in no box or crosses a box's edge, raise BuildError.
+    """
+    for name, box in boxes.items():
+        if box is None:
+            raise BuildError(f"probe {name}: no box, so its violations can't be told apart")
+    grow = t.nm(MARGIN)
+    grown = {name: (left - grow, bottom - grow, right + grow, top + grow) for name, (left, bottom, right, top) in boxes.items()}
+    found = {name: {} for name in boxes}
+
+    for number, (rule, item) in enumerate(read_items(report), 1):
+        label = f"DRC item {number} ({rule}) of {report}"
+        left, bottom, right, top = extent(item, label)
+        label += f" at {item.findtext('values/value').strip()}"
+        inside, across = [], []
+        for name, (box_left, box_bottom, box_right, box_top) in grown.items():
+            if box_left <= left and box_bottom <= bottom and right <= box_right and top <= box_top:
+                inside.append(name)
+            elif left <= box_right and box_left <= right and bottom <= box_top and box_bottom <= top:
+                across.append(name)
+        if across:
+            raise BuildError(f"probe: {label} crosses the edge of the box of {across[0]}")
+        if not inside:
+            raise BuildError(f"probe: {label} lies in no probe's box")
+        if len(inside) > 1:
+            raise BuildError(f"probe: {label} lies in the boxes of {' and '.join(inside)}")
+        counts = found[inside[0]]
+        counts[rule] = counts.get(rule, 0) + 1
+    return found
+
+
+def run_drc(gds, run_dir):
+    """Runs the kit's DRC once on gds and returns its full report, checked to have finished."""
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     command = [sys.executable, str(DRC), f"--path={gds}", f"--topcell={CELL}", f"--run_dir={run_dir}", "--no_density"]
-    with open(run_dir / "drc.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT, cwd=run_dir)
+    log = run_dir / "drc.log"
+
+    # run_drc.py starts klayout through a shell, so a time-out kills the whole process group
+    with open(log, "w") as stream:
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
+        try:
+            code = process.wait(timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            code = None
+        finally:
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+    if code is None:
+        raise BuildError(f"probe: the kit's DRC did not finish in {TIMEOUT} s; see {log}")
+
     # run_drc.py exits 1 when it finds violations, and also when it fails
     reports = sorted(run_dir.glob("*_full.lyrdb"))
-    finished = "Total DRC Run time" in (run_dir / "drc.log").read_text(errors="replace")
-    if done.returncode not in (0, 1) or not finished or len(reports) != 1:
-        raise BuildError(f"probe {name}: the kit's DRC stopped (exit {done.returncode}); see {run_dir}/drc.log")
+    finished = "Total DRC Run time" in log.read_text(errors="replace")
+    if code not in (0, 1) or not finished or len(reports) != 1:
+        raise BuildError(f"probe: the kit's DRC stopped (exit {code}); see {log}")
     found = violations(reports[0])
-    if bool(found) != (done.returncode == 1):
-        raise BuildError(f"probe {name}: the kit's DRC exit {done.returncode} disagrees with its report of {sum(found.values())} violations")
-    return name, found
+    if bool(found) != (code == 1):
+        raise BuildError(f"probe: the kit's DRC exit {code} disagrees with its report of {sum(found.values())} violations")
+    return reports[0]
 
 
 def judge(results):
@@ -178,19 +291,17 @@ def report(rows, misses):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="probe the template numbers with the kit's DRC")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="DRC runs at a time (default: the cores)")
     parser.add_argument("--out", default=str(ROOT / "build" / "probe"))
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be one or more")
     folder = Path(args.out)
-    items = CLEAN + PROBES
-    results = {}
+    run_dir = folder / "drc"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = run_dir / f"{CELL}.gds"
     try:
-        with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            for name, found in pool.map(run, items, [folder] * len(items)):
-                results[name] = found
-    except (BuildError, subprocess.TimeoutExpired) as error:
+        combined, boxes = combine(CLEAN + PROBES)
+        combined.write(str(gds))
+        results = attribute(run_drc(gds, run_dir), boxes)
+    except BuildError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     rows, misses = judge(results)

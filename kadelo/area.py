@@ -30,6 +30,14 @@ NOTES = {
     "DLYP_X1": "The kit has no programmable delay stage, so DLYP_X1 stands beside the shortest of its delay gates "
                "and beside three inverters, whose areas are summed.",
     "TIEHL": "The kit cells of TIEHL are summed, because one TIEHL replaces them together.",
+    "TAP": "TAP draws the same solid ties as FILL1, and its LEF gives it the class WELLTAP in place of SPACER.",
+}
+
+# cells drawn wider than their least width, and why
+WIDER = {
+    "DLYP_X1": "At 12 sites its A pin lands 0.20 um and 0.28 um from the nearest Metal2 tracks, boxed in by "
+               "Y's strap and a post's strap, so that a Via1 landing on either track breaks M1.b "
+               "(cells/DLYP_X1/stick.yaml).",
 }
 
 
@@ -172,7 +180,26 @@ def um(value):
     return f"{value / 1000:.2f}"
 
 
-def report(found):
+def wider_notes(found, reasons=None):
+    """A sentence for each cell drawn wider than its least width, with its reason. A wider cell
+    without a reason, or a reason for a cell at its least width, raises BuildError."""
+    reasons = WIDER if reasons is None else reasons
+    notes = []
+    for row in {row.cell: row for row in found}.values():
+        extra = row.sites - row.least_sites
+        if extra > 0 and row.cell not in reasons:
+            raise BuildError(f"{row.cell}: drawn at {row.sites} sites, {extra} more than its least width, "
+                             f"and kadelo/area.py (WIDER) gives no reason")
+        if extra <= 0 and row.cell in reasons:
+            raise BuildError(f"{row.cell}: drawn at its least width of {row.least_sites} sites, "
+                             f"so its reason in kadelo/area.py (WIDER) no longer holds")
+        if extra > 0:
+            sites = "one site" if extra == 1 else f"{extra} sites"
+            notes.append(f"{row.cell} is drawn {sites} wider than its least width. {reasons[row.cell]}")
+    return notes
+
+
+def report(found, reasons=None):
     heights = {row.kit_height for row in found if row.kit}
     lines = [
         "# Cell area", "",
@@ -206,8 +233,10 @@ def report(found):
     lines += [note, ""]
     lines.append(f"The least width is the device Activ span plus, on each side, half a post ({t.POST_WIDTH / 2:g} um) and the "
                  f"Activ space to it ({t.ACTIV_SPACE:g} um), rounded up to whole {t.SITE_WIDTH} um sites. A cell without devices "
-                 "needs one site, where its ties are drawn solid. A cell drawn wider than its least width may need the room "
-                 "for pin access.")
+                 "needs one site, where its ties are drawn solid.")
+    wider = wider_notes(found, reasons)
+    if wider:
+        lines += ["", " ".join(wider)]
     return "\n".join(lines) + "\n"
 
 

@@ -180,7 +180,7 @@ def test_cell_beside_two_sets_of_kit_cells(tmp_path, kit):
                                                "END sg13g2_dlygate4sd1_1\nEND LIBRARY"))
     found = rows(tmp_path, kit)
     assert [(row.cell, row.kit_width) for row in found] == [("DLYP_X1", 3840), ("DLYP_X1", 3 * 1440)]
-    text = area.report(found)
+    text = area.report(found, reasons={})
     assert "| DLYP_X1 | 13 | 6.24 | 34.07 | 5.20 | 13 | 6.24 | 3 x sg13g2_inv_1 | 4.32 | 16.33 | 2.09 |" in text
     assert "| sg13g2_dlygate4sd1_1 | 3.84 | 14.52 | 2.35 |" in text
     assert text.count("three inverters, whose areas are summed") == 1
@@ -189,3 +189,29 @@ def test_cell_beside_two_sets_of_kit_cells(tmp_path, kit):
 def test_kit_names_count_repeats():
     assert area.kit_name(("sg13g2_inv_1",) * 3) == "3 x sg13g2_inv_1"
     assert area.kit_name(("sg13g2_tiehi", "sg13g2_tielo")) == "sg13g2_tiehi + sg13g2_tielo"
+
+
+# an inverter of 0.81 um needs 4 sites
+@pytest.mark.parametrize("width, reasons, message", [
+    (2400, {}, "INV_X1: drawn at 5 sites, 1 more than its least width, and kadelo/area.py .* gives no reason"),
+    (1920, {"INV_X1": "pins"}, "INV_X1: drawn at its least width of 4 sites, so its reason .* no longer holds"),
+])
+def test_wider_cell_needs_a_reason(tmp_path, kit, width, reasons, message):
+    draw(tmp_path, "INV_X1", width, [(540, 1350)])
+    with pytest.raises(BuildError, match=message):
+        area.wider_notes(rows(tmp_path, kit), reasons)
+
+
+def test_wider_cell_with_its_reason(tmp_path, kit):
+    draw(tmp_path, "INV_X1", 2400, [(540, 1350)])
+    draw(tmp_path, "FILL1", 480)
+    found = rows(tmp_path, kit)
+    assert area.wider_notes(found, {"INV_X1": "Its pin needs the room."}) == \
+        ["INV_X1 is drawn one site wider than its least width. Its pin needs the room."]
+    assert area.wider_notes([found[1]], {}) == []
+
+
+def test_report_refuses_an_unexplained_width(tmp_path, kit):
+    draw(tmp_path, "INV_X1", 2400, [(540, 1350)])
+    with pytest.raises(BuildError, match="gives no reason"):
+        area.report(rows(tmp_path, kit))

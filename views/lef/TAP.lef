@@ -7,7 +7,7 @@ MACRO TAP
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN TAP 0 0 ;
-  SIZE 0.96 BY 5.46 ;
+  SIZE 0.48 BY 5.46 ;
   SYMMETRY X Y ;
   SITE KadeloSite ;
   PIN VDD
@@ -17,10 +17,9 @@ MACRO TAP
     PORT
       LAYER Metal1 ;
         RECT -0.08 2.72 0.08 5.24 ;
-        RECT 0.88 2.72 0.96 5.68 ;
-        RECT 0.96 2.72 1.04 5.46 ;
-        RECT -0.08 5.24 0.88 5.46 ;
-        RECT 0 5.46 0.88 5.68 ;
+        RECT 0.4 2.72 0.56 5.24 ;
+        RECT -0.08 5.24 0.56 5.46 ;
+        RECT 0 5.46 0.48 5.68 ;
     END
   END VDD
   PIN VSS
@@ -29,11 +28,10 @@ MACRO TAP
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 0.88 0 ;
-        RECT 0.88 -0.22 0.96 2.2 ;
-        RECT -0.08 0 0.88 0.22 ;
-        RECT 0.96 0 1.04 2.2 ;
+        RECT 0 -0.22 0.48 0 ;
+        RECT -0.08 0 0.56 0.22 ;
         RECT -0.08 0.22 0.08 2.2 ;
+        RECT 0.4 0.22 0.56 2.2 ;
     END
   END VSS
 END TAP

@@ -8,12 +8,11 @@ import hashlib
 import json
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from kadelo import ROOT, BuildError, cdl
+from kadelo import ROOT, BuildError, cdl, spice
 
 STUDY_DIR = ROOT / "studies" / "pulse_path"
 OUT_DIR = ROOT / "build" / "studies" / "pulse_path"
@@ -23,8 +22,8 @@ EXTRACTED_DIR = ROOT / "build" / "extracted"
 INPUTS = ("cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netlist.py", "cells/NOR2_X2/netlist.py",
           "cells/BUF_X2/netlist.py", "cells/INV_X1/netlist.py", "studies/pulse_path/cells/INV_X2/netlist.py",
           "studies/pulse_path/study.toml", "kadelo/devices.py", "kadelo/netlist.py", "kadelo/cdl.py",
-          "kadelo/pulsepath.py", "cells/DLYP_X1/stick.yaml", "kadelo/stick.py", "kadelo/layout.py",
-          "kadelo/template.py")
+          "kadelo/pulsepath.py", "kadelo/spice.py", "cells/DLYP_X1/stick.yaml", "kadelo/stick.py",
+          "kadelo/layout.py", "kadelo/template.py")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -69,6 +68,7 @@ WIRE_FF = {
 }
 PORTS = ("rise_n", "fall")
 WAVES = ("din", "y1", "y2", "y3", "rise_n", "fall")
+VECTORS = {net: f"v({net})" for net in WAVES}
 
 # Edges of din in ps. Each window is long enough for code 00 at ss to settle before
 # the next one. The 010 and 101 patterns hold din for one unit interval.
@@ -91,7 +91,7 @@ TARGETS = (
 )
 
 
-class StudyError(BuildError):
+class StudyError(spice.SpiceError):
     """A run or a result that can't be used, with the corner and code named."""
 
 
@@ -246,56 +246,6 @@ def deck(corner, code, netlists, design):
 
 # measures
 
-def read_waves(path, where):
-    """Columns of an ngspice wrdata file, by vector name."""
-    if not path.is_file():
-        raise StudyError(f"{where}: ngspice wrote no waveforms ({path})")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(header):
-            raise StudyError(f"{where}: line {number} of {path.name} has {len(words)} values for {len(header)} columns")
-        try:
-            for name, word in zip(header, words):
-                columns[name].append(float(word))
-        except ValueError:
-            raise StudyError(f"{where}: line {number} of {path.name} can't be read: {line.strip()}") from None
-    if "time" not in columns or len(columns["time"]) < 2:
-        raise StudyError(f"{where}: {path.name} holds no transient")
-    waves = {"time": [t * 1e12 for t in columns["time"]]}
-    for net in WAVES:
-        if f"v({net})" not in columns:
-            raise StudyError(f"{where}: the measure of {net} is missing from {path.name}")
-        waves[net] = columns[f"v({net})"]
-    return waves
-
-
-def crossing(time, values, level, rising, start, stop):
-    """First time in [start, stop) at which values cross level in the given sense, or None."""
-    for k in range(1, len(time)):
-        if time[k] < start:
-            continue
-        if time[k - 1] >= stop:
-            break
-        low, high = values[k - 1], values[k]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            t = time[k - 1] + (level - low) * (time[k] - time[k - 1]) / (high - low)
-            if start <= t < stop:
-                return t
-    return None
-
-
-def extreme(time, values, start, stop, greatest):
-    inside = [v for t, v in zip(time, values) if start <= t < stop]
-    if not inside:
-        return None
-    return max(inside) if greatest else min(inside)
-
-
 def measure(waves, vdd, where):
     """The figures of one run: delays, port pulse widths and pattern peaks."""
     time = waves["time"]
@@ -303,7 +253,7 @@ def measure(waves, vdd, where):
 
     def edge(net, rising, start, stop=None):
         stop = start + WINDOW_PS if stop is None else stop
-        found = crossing(time, waves[net], half, rising, start, stop)
+        found = spice.crossing(time, waves[net], half, rising, start, stop)
         if found is None:
             sense = "rising" if rising else "falling"
             raise StudyError(f"{where}: the measure of {net} found no {sense} edge after {start:g} ps")
@@ -323,8 +273,8 @@ def measure(waves, vdd, where):
         # the pulse of the port that this edge fires; a pulse that never reaches 50 % is 0 ps wide
         port = "rise_n" if rising else "fall"
         low_pulse = port == "rise_n"
-        front = crossing(time, waves[port], half, not low_pulse, t_din, start + WINDOW_PS)
-        back = None if front is None else crossing(time, waves[port], half, low_pulse, front, start + WINDOW_PS)
+        front = spice.crossing(time, waves[port], half, not low_pulse, t_din, start + WINDOW_PS)
+        back = None if front is None else spice.crossing(time, waves[port], half, low_pulse, front, start + WINDOW_PS)
         if front is not None and back is None:
             raise StudyError(f"{where}: the pulse at {port} after the {name} of din does not end inside its window")
         figures[f"width_{port}_ps"] = 0.0 if front is None else back - front
@@ -334,7 +284,7 @@ def measure(waves, vdd, where):
     for name, port, other in (("p010", "rise_n", "fall"), ("p101", "fall", "rise_n")):
         start = EDGES[name]
         for net, figure in ((port, f"peak_{port}_ratio"), (other, f"return_{other}_ratio")):
-            value = extreme(time, waves[net], start, start + WINDOW_PS, greatest=net == "fall")
+            value = spice.extreme(time, waves[net], start, start + WINDOW_PS, greatest=net == "fall")
             if value is None:
                 raise StudyError(f"{where}: the measure of {net} has no points in the {name[1:]} pattern")
             figures[figure] = (vdd - value) / vdd if net == "rise_n" else value / vdd
@@ -343,29 +293,11 @@ def measure(waves, vdd, where):
 
 # runs
 
-def spiceinit(pdk_root):
-    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit.is_file():
-        raise BuildError(f"no ngspice set-up of the kit at {kit}; is PDK_ROOT right?")
-    return kit.read_text() + "\n* one thread for each ngspice run\nset num_threads=1\n"
-
-
 def run_one(run_dir, text, init, vdd, where, ngspice="ngspice"):
     """Runs one deck in its own folder and returns its figures."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in ("waves.txt", "figures.json", "path.log"):
-        (run_dir / old).unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text(init)
-    (run_dir / "path.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(run_dir / "path.log", "w") as log:
-        try:
-            code = subprocess.call([ngspice, "-b", "path.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, env=env)
-        except OSError as error:
-            raise StudyError(f"{where}: ngspice can't be started: {error}") from None
-    if code != 0:
-        raise StudyError(f"{where}: ngspice stopped with exit {code}; see {run_dir}/path.log")
-    figures = measure(read_waves(run_dir / "waves.txt", where), vdd, where)
+    (Path(run_dir) / "figures.json").unlink(missing_ok=True)
+    spice.run(run_dir, text, init, where, name="path", outputs=("waves.txt",), ngspice=ngspice)
+    figures = measure(spice.read_waves(run_dir / "waves.txt", where, VECTORS), vdd, where)
     (run_dir / "figures.json").write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
     (run_dir / "waves.txt").unlink()
     return figures
@@ -404,7 +336,7 @@ def run_design(design, out, workers, pdk_root, corners=CORNERS, ngspice="ngspice
     out.mkdir(parents=True, exist_ok=True)
     netlists = netlists_for(design, out)
     (out / "cells.sp").write_text("\n\n".join(subckt(netlist) for netlist in netlists.values()) + "\n")
-    init = spiceinit(pdk_root)
+    init = spice.spiceinit(pdk_root)
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -1,3 +1,4 @@
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -25,3 +26,14 @@ def write_cdl():
         return subprocess.run([str(python), "-m", "kadelo.netlist", cell, str(out), *options],
                               cwd=ROOT, capture_output=True, text=True, timeout=120)
     return write
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    """An ngspice stand-in: a shell script with the given body."""
+    def make(body):
+        path = tmp_path / "ngspice"
+        path.write_text("#!/bin/sh\n" + body + "\n")
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+        return str(path)
+    return make

@@ -1,9 +1,8 @@
 import json
-import stat
-
 import pytest
 
 from kadelo import pulsepath as pp
+from kadelo import spice
 
 VDD = 1.2
 CORNER = pp.CORNERS[1]
@@ -107,64 +106,21 @@ def test_missing_chain_edge_names_the_run():
         pp.measure(waves, VDD, "tt_1p20V_27C code 01")
 
 
-def test_missing_measure_column(tmp_path):
-    write_waves(tmp_path / "waves.txt", path_waves(), drop="fall")
-    with pytest.raises(pp.StudyError, match="ss_1p08V_125C code 10: the measure of fall is missing"):
-        pp.read_waves(tmp_path / "waves.txt", "ss_1p08V_125C code 10")
-
-
-def test_garbled_waves(cases):
-    with pytest.raises(pp.StudyError, match="tt_1p20V_m40C code 11: line 3 of garbled_waves.txt can't be read"):
-        pp.read_waves(cases / "pulse_path" / "garbled_waves.txt", "tt_1p20V_m40C code 11")
-
-
-def test_no_waves(tmp_path):
-    with pytest.raises(pp.StudyError, match="ff_1p32V_m40C code 00: ngspice wrote no waveforms"):
-        pp.read_waves(tmp_path / "waves.txt", "ff_1p32V_m40C code 00")
-
-
 # runs
 
-def fake_ngspice(tmp_path, body):
-    path = tmp_path / "ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
-
-
-def test_failed_ngspice_names_corner_and_code(tmp_path):
-    ngspice = fake_ngspice(tmp_path, "echo 'Error: no such model'; exit 1")
-    with pytest.raises(pp.StudyError, match="ss_1p08V_27C code 10: ngspice stopped with exit 1"):
-        pp.run_one(tmp_path / "run", "* deck\n", "* init\n", 1.08, "ss_1p08V_27C code 10", ngspice)
-
-
-def test_ngspice_without_waves_names_corner_and_code(tmp_path):
-    ngspice = fake_ngspice(tmp_path, "exit 0")
-    with pytest.raises(pp.StudyError, match="ss_1p08V_27C code 11: ngspice wrote no waveforms"):
+def test_ngspice_without_waves_names_corner_and_code(tmp_path, fake_ngspice):
+    ngspice = fake_ngspice("exit 0")
+    with pytest.raises(spice.SpiceError, match="ss_1p08V_27C code 11: ngspice wrote no waveforms"):
         pp.run_one(tmp_path / "run", "* deck\n", "* init\n", 1.08, "ss_1p08V_27C code 11", ngspice)
 
 
-def test_run_one_writes_figures(tmp_path):
+def test_run_one_writes_figures(tmp_path, fake_ngspice):
     write_waves(tmp_path / "waves.ref", path_waves())
-    ngspice = fake_ngspice(tmp_path, f"cp {tmp_path / 'waves.ref'} waves.txt")
+    ngspice = fake_ngspice(f"cp {tmp_path / 'waves.ref'} waves.txt")
     found = pp.run_one(tmp_path / "run", "* deck\n", "set num_threads=1\n", VDD, "here", ngspice)
     assert json.loads((tmp_path / "run" / "figures.json").read_text()) == pytest.approx(found)
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
     assert not (tmp_path / "run" / "waves.txt").exists()
-
-
-def test_missing_ngspice_names_corner_and_code(tmp_path):
-    with pytest.raises(pp.StudyError, match="tt_1p20V_27C code 00: ngspice can't be started"):
-        pp.run_one(tmp_path / "run", "* deck\n", "* init\n", VDD, "tt_1p20V_27C code 00", str(tmp_path / "nongspice"))
-
-
-def test_spiceinit_keeps_one_thread(tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* kit\n")
-    assert pp.spiceinit(tmp_path).splitlines()[-1] == "set num_threads=1"
-    with pytest.raises(pp.BuildError, match="no ngspice set-up"):
-        pp.spiceinit(tmp_path / "nokit")
 
 
 def test_corner_without_result(tmp_path):
@@ -382,7 +338,7 @@ def test_measures_agree_with_ngspice_meas(tmp_path, cases):
             f"meas tran rise_low min v(rise_n) from={pp.EDGES['p010']}p to={pp.EDGES['p010'] + pp.WINDOW_PS}p",
             f"meas tran fall_high max v(fall) from={pp.EDGES['p101']}p to={pp.EDGES['p101'] + pp.WINDOW_PS}p"]
     text = pp.deck(CORNER, "11", netlists, pp.Design("shipped")).replace("wrdata ", "\n".join(meas) + "\nwrdata ")
-    found = pp.run_one(tmp_path / "run", text, pp.spiceinit(pdk_root), CORNER.vdd, "tt_1p20V_27C code 11")
+    found = pp.run_one(tmp_path / "run", text, spice.spiceinit(pdk_root), CORNER.vdd, "tt_1p20V_27C code 11")
 
     log = (tmp_path / "run" / "path.log").read_text()
     value = {name: float(number) for name, number in re.findall(r"^(\w+)\s+=\s+([-0-9.e+]+)", log, re.M)}
@@ -407,7 +363,7 @@ def test_middle_stage_in_a_deck_of_its_own(tmp_path, cases):
     dlyp = cdl.parse((cases / "pulse_path" / "DLYP_X1.cdl").read_text(), "DLYP_X1")
     run = tmp_path / "chain"
     run.mkdir()
-    (run / ".spiceinit").write_text(pp.spiceinit(pdk_root))
+    (run / ".spiceinit").write_text(spice.spiceinit(pdk_root))
     (run / "chain.sp").write_text("\n".join([
         "* three DLYP_X1 with an ideal ramp, tt 1.20 V 27 C, code 00",
         ".lib cornerMOSlv.lib mos_tt",

@@ -13,9 +13,9 @@ The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, 
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
-`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with DLYP_X1 as `signoff extract` writes it from the layout, written to reports/pulse_path.md. It runs 960 ngspice transients, about two CPU hours (the committed report took 21 minutes with `PULSE_PATH_WORKERS=6` on eight cores; the default is 2), so `make test` does not run it; a unit test fails when a netlist, DLYP_X1's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
+`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with DLYP_X1 as `signoff extract` writes it from the layout, written to reports/pulse_path.md. It runs 960 ngspice transients, about two CPU hours (the committed report took 26 minutes with `PULSE_PATH_WORKERS=5` on eight cores that ran other work beside it; the default is 2), so `make test` does not run it. Its ngspice runs, like every other of the project, go through `kadelo/spice.py`, which gives each run its own folder and the kit's `.spiceinit` with one thread; a unit test fails when a netlist, DLYP_X1's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
 
-The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). `make area` sets every drawn cell beside the kit cell of the same function and gives the least width the rings allow it (reports/area.md). `make pictures` draws the layout pictures of the documents.
+The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). Every probe cell is drawn into one layout, far enough apart that no rule reaches across, so the kit's DRC runs once. `make area` sets every drawn cell beside the kit cell of the same function and gives the least width the rings allow it (reports/area.md). `make pictures` draws the layout pictures of the documents.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every cell, step and fault not built yet.
 
@@ -39,10 +39,10 @@ Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a su
 | NAND2_X1 | 5 | 13.10 | Y = !(A & B) |
 | DLYP_X1 | 13 | 34.07 | Y = !A, delay set by B1 B0 |
 | TIEHL | 5 | 13.10 | H = 1, L = 0, from devices |
-| TAP | 2 | 5.24 | rings and rails only, the library's tap |
+| TAP | 1 | 2.62 | solid ties and rails, the library's tap and end cap |
 | FILL1 | 1 | 2.62 | solid ties and rails |
 
-The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`), and reports/area.md sets them beside the kit's cells. The other cells of the plan stand in `signoff/pending` until they are drawn. BUF_X2 and the pulse gates NAND2_X2 and NOR2_X2 have netlists already, at the sizes of the path study, and NOR2_X1 has one at X1 sizes. DLYP_X1 is drawn at the sizes that the path study settled on its extracted netlist (doc/pulse_path.rst). A cell is drawn, and built by `make`, once it has a `stick.yaml`.
+The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`), and reports/area.md sets them beside the kit's cells. The other cells of the plan stand in `signoff/pending` until they are drawn. BUF_X2 and the pulse gates NAND2_X2 and NOR2_X2 have netlists already, at the sizes of the path study, and NOR2_X1 has one at X1 sizes. DLYP_X1 is drawn at the sizes that the path study settled on its extracted netlist (doc/pulse_path.rst). It is one site wider than its devices need, because at 12 sites its A pin has no Metal2 track that a Via1 can land on (reports/area.md). A cell is drawn, and built by `make`, once it has a `stick.yaml`.
 
 ## Ring LVS
 

@@ -14,8 +14,9 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit
 | kadelo/devices.py | 75fc98552af104a9 |
 | kadelo/netlist.py | 0dec9d3fb841e030 |
 | kadelo/cdl.py | 153f0fa9bf7be783 |
-| kadelo/pulsepath.py | 84e0ec316b562ff2 |
-| cells/DLYP_X1/stick.yaml | 10974e1417bb59f4 |
+| kadelo/pulsepath.py | 701d50d65d44799d |
+| kadelo/spice.py | 074f3a18b009d0f3 |
+| cells/DLYP_X1/stick.yaml | 593efcf512416738 |
 | kadelo/stick.py | ab6e9eb5573bc22a |
 | kadelo/layout.py | 1a1286f134b0b8ab |
 | kadelo/template.py | e36a5a2c5cdaff3c |

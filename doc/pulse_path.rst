@@ -61,8 +61,10 @@ pattern (din low for one unit interval), each in a window of 1.2 ns, which is
 long enough for code 00 to settle at ss. There is one run for each
 code at each of ten corners: the six CI corners, ff 1.32 V -40 C,
 ss 1.08 V 150 C, sf 1.20 V -40 C and fs 1.20 V 125 C. Each run has its own
-folder and a copy of the kit's ``.spiceinit`` with ``set num_threads=1``.
-ngspice writes the waveforms, and kadelo/pulsepath.py measures them.
+folder and a copy of the kit's ``.spiceinit`` with ``set num_threads=1``,
+which kadelo/spice.py sets up for every ngspice run of the project. ngspice
+writes the waveforms, and kadelo/pulsepath.py measures them with the crossing
+and extreme measures of kadelo/spice.py.
 
 .. list-table::
    :header-rows: 1

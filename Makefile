@@ -64,7 +64,7 @@ area: build/reports/area.md
 
 # the kit's KLayout LVS on every cell, bulk terminals included, in build/ring_lvs/CELL/;
 # it fails on a mismatch, because signoff can't judge the row ring_lvs yet (signoff/pending)
-build/ring_lvs.passed: $(CDL) $(GDS) kadelo/ringlvs.py kadelo/cdl.py $(VENV)/.installed
+build/ring_lvs.passed: $(CDL) $(GDS) kadelo/__init__.py kadelo/ringlvs.py kadelo/cdl.py $(VENV)/.installed
 	$(PY) -m kadelo.ringlvs --workers $(RING_LVS_WORKERS) --strict
 	touch $@
 

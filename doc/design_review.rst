@@ -101,7 +101,7 @@ Findings of the plan's review
        TAP and FILL1 hold no MOS, so the deck has no bulk to compare there. It
        extracts no circuit from a cell without devices, and the bench counts
        such a cell as matched only when neither side holds a device.
-     - spec row ring_lvs in ``make test`` (0 mismatches over the five drawn
+     - spec row ring_lvs in ``make test`` (0 mismatches over the six drawn
        cells); faults ptap_ring_removed and ntap_ring_removed, each of which
        fails it; unit tests in tests/test_ringlvs.py. The ties of TAP and
        FILL1 are left to the rule deck's RING.tie (step 1, part 7)

@@ -398,7 +398,7 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
     for port in netlist.ports:
         if port not in sticks.RAILS and port not in pinned:
             raise BuildError(f"{stick.cell}: port {port} has no Metal1 strap to take its pin")
-    check_spacing(drawing, stick)
+    check_net_spacing(stick, drawing.metal, t.M1_SPACE, "Metal1")
     check_poly(drawing, stick)
     check_joined(drawing, stick)
 
@@ -595,28 +595,24 @@ def closest_nets(regions, space):
     return None
 
 
-def check_spacing(drawing, stick):
-    """Stops the build where two nets' Metal1 touch or come closer than M1_SPACE."""
-    found = closest_nets(drawing.metal, t.M1_SPACE)
+def check_net_spacing(stick, regions, space, layer):
+    """Stops the build where two nets' shapes on one layer touch or come closer than space."""
+    found = closest_nets(regions, space)
     if found:
         name, other, close = found
-        raise BuildError(f"{stick.cell}: nets {name} and {other} come within {t.M1_SPACE} um of each other in "
-                         f"Metal1 near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+        raise BuildError(f"{stick.cell}: the {layer} of {name} and {other} come within {space} um of each other "
+                         f"near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
 
 
 def check_poly(drawing, stick):
-    """Stops the build where poly runs come near Activ, or two nets' poly within POLY_SPACE."""
+    """Stops the build where poly runs come near Activ."""
     activ = drawing.regions["Activ"].merged()
     near = drawing.runs.merged().sized(nm(t.POLY_TO_ACTIV)) & activ
     if not near.is_empty():
         centre = near.bbox().center()
         raise BuildError(f"{stick.cell}: a poly run comes within {t.POLY_TO_ACTIV} um of Activ near "
                          f"x = {centre.x / 1000:.3f}, y = {centre.y / 1000:.3f} um")
-    found = closest_nets(drawing.poly, t.POLY_SPACE)
-    if found:
-        name, other, close = found
-        raise BuildError(f"{stick.cell}: the poly of {name} and {other} come within {t.POLY_SPACE} um of "
-                         f"each other near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+    check_net_spacing(stick, drawing.poly, t.POLY_SPACE, "poly")
 
 
 def check_joined(drawing, stick):

@@ -12,15 +12,13 @@ import argparse
 import dataclasses
 import os
 import re
-import signal
-import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
 
-from kadelo import ROOT, BuildError, cdl, layout, stick
+from kadelo import ROOT, BuildError, cdl, layout, run_logged, stick
 from kadelo import template as t
 
 DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
@@ -238,17 +236,7 @@ def run_drc(gds, run_dir):
     command = [sys.executable, str(DRC), f"--path={gds}", f"--topcell={CELL}", f"--run_dir={run_dir}", "--no_density"]
     log = run_dir / "drc.log"
 
-    # run_drc.py starts klayout through a shell, so a time-out kills the whole process group
-    with open(log, "w") as stream:
-        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            code = None
-        finally:
-            if process.poll() is None:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.wait()
+    code = run_logged(command, log, run_dir, TIMEOUT)
     if code is None:
         raise BuildError(f"probe: the kit's DRC did not finish in {TIMEOUT} s; see {log}")
 

@@ -16,14 +16,14 @@ from kadelo import ROOT, BuildError, cdl, spice
 
 STUDY_DIR = ROOT / "studies" / "pulse_path"
 OUT_DIR = ROOT / "build" / "studies" / "pulse_path"
-EXTRACTED_DIR = ROOT / "build" / "extracted"
+EXTRACTED_DIR = spice.EXTRACTED_DIR
 
 # every file whose change can move a figure of the report
-INPUTS = ("cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netlist.py", "cells/NOR2_X2/netlist.py",
-          "cells/BUF_X2/netlist.py", "cells/INV_X1/netlist.py", "studies/pulse_path/cells/INV_X2/netlist.py",
-          "studies/pulse_path/study.toml", "kadelo/devices.py", "kadelo/netlist.py", "kadelo/cdl.py",
-          "kadelo/pulsepath.py", "kadelo/spice.py", "cells/DLYP_X1/stick.yaml", "kadelo/stick.py",
-          "kadelo/layout.py", "kadelo/template.py")
+INPUTS = ("kadelo/__init__.py", "cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netlist.py",
+          "cells/NOR2_X2/netlist.py", "cells/BUF_X2/netlist.py", "cells/INV_X1/netlist.py",
+          "studies/pulse_path/cells/INV_X2/netlist.py", "studies/pulse_path/study.toml", "kadelo/devices.py",
+          "kadelo/netlist.py", "kadelo/cdl.py", "kadelo/pulsepath.py", "kadelo/spice.py",
+          "cells/DLYP_X1/stick.yaml", "kadelo/stick.py", "kadelo/layout.py", "kadelo/template.py")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -141,31 +141,10 @@ def pwl(vdd):
     return " ".join(f"{time:.3f}p {volts:.4g}" for time, volts in points)
 
 
-@dataclasses.dataclass(frozen=True)
-class Extracted:
-    """A cell's extracted netlist, kept as signoff wrote it."""
-    cell: str
-    ports: list
-    text: str
-
-
-def read_extracted(cell, folder=EXTRACTED_DIR):
-    """The one subcircuit of a netlist that signoff extract wrote."""
-    path = Path(folder) / f"{cell}.spice"
-    if not path.is_file():
-        raise BuildError(f"{cell}: no extracted netlist at {path}; run signoff extract signoff/kadelo.toml {cell}")
-    text = path.read_text()
-    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
-    ends = [line for line in text.splitlines() if line.strip().lower() in (".ends", f".ends {cell.lower()}")]
-    if len(heads) != 1 or len(ends) != 1 or len(heads[0]) < 2 or heads[0][1] != cell:
-        raise BuildError(f"{cell}: {path} must hold exactly one subcircuit, {cell}")
-    return Extracted(cell, heads[0][2:], text)
-
-
 def subckt(netlist):
     """A parsed CDL netlist as an ngspice subcircuit; the kit's MOS models are subcircuits.
     An extracted netlist goes in as it is."""
-    if isinstance(netlist, Extracted):
+    if isinstance(netlist, spice.Extracted):
         return netlist.text.strip()
     lines = [f".subckt {netlist.cell} {' '.join(netlist.ports)}"]
     for device in netlist.devices.values():
@@ -324,7 +303,7 @@ def netlists_for(design, folder, extracted_dir=EXTRACTED_DIR):
 def use_extracted(netlists, cells, folder, extracted_dir=EXTRACTED_DIR):
     """Puts the extracted netlist of each of cells in place of its CDL, and a copy in folder."""
     for cell in cells:
-        found = read_extracted(cell, extracted_dir)
+        found = spice.read_extracted(cell, extracted_dir)
         if found.ports != netlists[cell].ports:
             raise BuildError(f"{cell}: the extracted netlist's ports {found.ports} are not the CDL's")
         netlists[cell] = found

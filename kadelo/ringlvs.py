@@ -4,14 +4,12 @@ import argparse
 import concurrent.futures
 import os
 import shutil
-import signal
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from kadelo import ROOT, BuildError, cdl, library
+from kadelo import ROOT, BuildError, cdl, library, run_logged
 
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 HEADER = "#%lvsdb-klayout"
@@ -31,15 +29,9 @@ def run(cell, build, folder, deck, python, timeout=TIMEOUT):
 
     command = [python, str(deck), f"--layout={build / 'gds' / f'{cell}.gds'}", f"--netlist={build / 'cdl' / f'{cell}.cdl'}",
                f"--topcell={cell}", f"--run_dir={run_dir}"]
-    with open(run_dir / "ring_lvs.log", "w") as log:
-        # The deck starts klayout through a shell, so a run that hangs is killed as a whole process group.
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
-        try:
-            code = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise BuildError(f"{cell}: the kit's LVS ran past {timeout:g} s and was stopped") from None
+    code = run_logged(command, run_dir / "ring_lvs.log", run_dir, timeout)
+    if code is None:
+        raise BuildError(f"{cell}: the kit's LVS ran past {timeout:g} s and was stopped")
 
     # run_lvs.py exits 0 on a mismatch too, so a non-zero exit means the run itself failed
     if code != 0:

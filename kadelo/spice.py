@@ -1,10 +1,12 @@
-"""ngspice runs on the kit's models, their wrdata waveforms, and the measures taken on them."""
+"""ngspice on the kit's models: extracted netlists in, runs, wrdata waveforms and their measures."""
 
+import dataclasses
 import os
-import subprocess
 from pathlib import Path
 
-from kadelo import BuildError
+from kadelo import ROOT, BuildError, run_logged
+
+EXTRACTED_DIR = ROOT / "build" / "extracted"
 
 
 class SpiceError(BuildError):
@@ -19,11 +21,32 @@ def spiceinit(pdk_root):
     return kit.read_text() + "\n* one thread for each ngspice run\nset num_threads=1\n"
 
 
-def run(run_dir, text, init, where, name="deck", outputs=(), ngspice="ngspice"):
+@dataclasses.dataclass(frozen=True)
+class Extracted:
+    """A cell's extracted netlist, kept as signoff wrote it."""
+    cell: str
+    ports: list
+    text: str
+
+
+def read_extracted(cell, folder=EXTRACTED_DIR):
+    """The one subcircuit of a netlist that signoff extract wrote."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise BuildError(f"{cell}: no extracted netlist at {path}; run signoff extract signoff/kadelo.toml {cell}")
+    text = path.read_text()
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    ends = [line for line in text.splitlines() if line.strip().lower() in (".ends", f".ends {cell.lower()}")]
+    if len(heads) != 1 or len(ends) != 1 or len(heads[0]) < 2 or heads[0][1] != cell:
+        raise BuildError(f"{cell}: {path} must hold exactly one subcircuit, {cell}")
+    return Extracted(cell, heads[0][2:], text)
+
+
+def run(run_dir, text, init, where, name="deck", outputs=(), ngspice="ngspice", timeout=None):
     """Runs one deck in its own folder as NAME.sp, with its log in NAME.log.
 
     The files in outputs are deleted first, so that a run which writes nothing
-    can't be read back with an older run's results.
+    can't be read back with an older run's results. A run past timeout seconds fails.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -34,12 +57,12 @@ def run(run_dir, text, init, where, name="deck", outputs=(), ngspice="ngspice"):
 
     # the kit's .spiceinit finds its compiled models through PDK
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(run_dir / f"{name}.log", "w") as log:
-        try:
-            code = subprocess.call([ngspice, "-b", f"{name}.sp"], cwd=run_dir, stdout=log,
-                                   stderr=subprocess.STDOUT, env=env)
-        except OSError as error:
-            raise SpiceError(f"{where}: ngspice can't be started: {error}") from None
+    try:
+        code = run_logged([ngspice, "-b", f"{name}.sp"], run_dir / f"{name}.log", run_dir, timeout, env)
+    except OSError as error:
+        raise SpiceError(f"{where}: ngspice can't be started: {error}") from None
+    if code is None:
+        raise SpiceError(f"{where}: ngspice ran past {timeout:g} s and was stopped; see {run_dir}/{name}.log")
     if code != 0:
         raise SpiceError(f"{where}: ngspice stopped with exit {code}; see {run_dir}/{name}.log")
 

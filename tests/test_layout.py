@@ -258,6 +258,7 @@ def test_gates_off_the_activ_that_a_neighbour_adds(tmp_path, cases):
     ({"B1": ["2n 2p"]}, "net B1 is drawn in 2 pieces that its Metal1 and poly do not join"),
     ({"B0N": ["4n 4p 4hp1 ~9hp1"]}, "route B0N ends its poly on the gate of mp1a, which is B1N"),
     ({"B0N": ["4n 4p 4hp2 ~7hp2"]}, "the poly of B0N and B1N come within 0.18 um of each other"),
+    ({"hf": ["8p 8t3 12t3 12p"]}, "the Metal1 of hf and nf come within 0.18 um of each other near x = 3.755"),
     ({"B0N": ["4n 4p 4hp1 ~7hp1", "7p 7ppad"]}, "route B0N reaches column 7 in row p, where B0N has no"),
 ])
 def test_routes_that_can_not_be_drawn(tmp_path, cases, routes, message):
@@ -289,3 +290,23 @@ def test_strip_at_the_bottom_where_a_column_would_split(tmp_path, cases, width, 
 def test_port_without_a_pad_or_route(tmp_path, cases):
     with pytest.raises(BuildError, match="INV_X1: port A has no Metal1 strap to take its pin"):
         draw(tmp_path, cases, "sites: 4\norigin: 0.54\nrows:\n  n: VSS mn^ Y\n  p: VDD mp^ Y\n")
+
+
+def boxes(**nets):
+    return {net: db.Region(db.Box(*corners)) for net, corners in nets.items()}
+
+
+@pytest.mark.parametrize("gap, close", [(180, False), (179, True), (0, True)])
+def test_closest_nets_at_the_space(gap, close):
+    found = layout.closest_nets(boxes(A=(0, 0, 160, 1000), Y=(160 + gap, 0, 320 + gap, 1000)), 0.18)
+    assert (found is not None) == close
+    if close:
+        assert found[:2] == ("A", "Y")
+
+
+@pytest.mark.parametrize("order", [("B", "A", "C"), ("C", "B", "A")])
+def test_closest_nets_named_in_order(order):
+    # A and B are 0.10 um apart, B and C 0.05 um: the first pair by name is reported either way
+    corners = {"A": (0, 0, 160, 1000), "B": (260, 0, 420, 1000), "C": (470, 0, 630, 1000)}
+    found = layout.closest_nets(boxes(**{net: corners[net] for net in order}), 0.18)
+    assert found[:2] == ("A", "B")

@@ -301,7 +301,7 @@ def test_report_inputs_read_back():
 
 
 def test_missing_input_file(tmp_path):
-    with pytest.raises(pp.BuildError, match="the study's input cells/DLYP_X1/netlist.py is missing"):
+    with pytest.raises(pp.BuildError, match="the study's input kadelo/__init__.py is missing"):
         pp.fingerprints(tmp_path)
 
 
@@ -430,22 +430,9 @@ def test_summary_table_has_every_corner():
 # extracted cells
 
 def test_extracted_netlist_goes_in_as_written(cases):
-    found = pp.read_extracted("DLYP_X1", cases / "pulse_path")
+    found = spice.read_extracted("DLYP_X1", cases / "pulse_path")
     assert found.ports == ["A", "B0", "B1", "Y", "VDD", "VSS"]
     assert pp.subckt(found) == (cases / "pulse_path" / "DLYP_X1.spice").read_text().strip()
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "no extracted netlist at .*; run signoff extract signoff/kadelo.toml DLYP_X1"),
-    (".subckt INV_X1 A Y VDD VSS\n.ends INV_X1\n", "must hold exactly one subcircuit, DLYP_X1"),
-    (".subckt DLYP_X1 A Y\n.ends\n.subckt DLYP_X1 A Y\n.ends\n", "must hold exactly one subcircuit"),
-    (".subckt DLYP_X1 A B0 B1 Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n", "exactly one subcircuit"),
-])
-def test_extracted_netlist_refused(tmp_path, text, message):
-    if text is not None:
-        (tmp_path / "DLYP_X1.spice").write_text(text)
-    with pytest.raises(pp.BuildError, match=message):
-        pp.read_extracted("DLYP_X1", tmp_path)
 
 
 def case_netlists(cases):
@@ -458,8 +445,8 @@ def case_netlists(cases):
 def test_extracted_cell_replaces_its_cdl(tmp_path, cases):
     netlists = case_netlists(cases)
     pp.use_extracted(netlists, ("DLYP_X1",), tmp_path, cases / "pulse_path")
-    assert isinstance(netlists["DLYP_X1"], pp.Extracted)
-    assert not isinstance(netlists["NAND2_X2"], pp.Extracted)
+    assert isinstance(netlists["DLYP_X1"], spice.Extracted)
+    assert not isinstance(netlists["NAND2_X2"], spice.Extracted)
     assert (tmp_path / "DLYP_X1.spice").read_text() == (cases / "pulse_path" / "DLYP_X1.spice").read_text()
     assert "Xs2 y1 b0 b1 y2 vdd 0 DLYP_X1" in pp.deck(CORNER, "10", netlists, pp.Design("d"))
 

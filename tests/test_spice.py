@@ -48,6 +48,21 @@ def test_spiceinit_keeps_one_thread(tmp_path):
         spice.spiceinit(tmp_path / "nokit")
 
 
+# extracted netlists
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no extracted netlist at .*; run signoff extract signoff/kadelo.toml DLYP_X1"),
+    (".subckt INV_X1 A Y VDD VSS\n.ends INV_X1\n", "must hold exactly one subcircuit, DLYP_X1"),
+    (".subckt DLYP_X1 A Y\n.ends\n.subckt DLYP_X1 A Y\n.ends\n", "must hold exactly one subcircuit"),
+    (".subckt DLYP_X1 A B0 B1 Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n", "exactly one subcircuit"),
+])
+def test_extracted_netlist_refused(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "DLYP_X1.spice").write_text(text)
+    with pytest.raises(spice.BuildError, match=message):
+        spice.read_extracted("DLYP_X1", tmp_path)
+
+
 # waveforms
 
 def test_read_waves_by_key(tmp_path):
@@ -116,3 +131,8 @@ def test_extreme_window():
     assert spice.extreme(TIME, PULSE, 25, 45, greatest=False) == 0.0
     assert spice.extreme(TIME, PULSE, 0, 20, greatest=True) == 0.4
     assert spice.extreme(TIME, PULSE, 51, 60, greatest=True) is None
+
+
+def test_run_past_its_time_out(tmp_path, fake_ngspice):
+    with pytest.raises(spice.SpiceError, match="here: ngspice ran past 1 s and was stopped"):
+        spice.run(tmp_path / "run", "* deck\n", "* init\n", "here", ngspice=fake_ngspice("sleep 30"), timeout=1)

@@ -13,7 +13,7 @@ The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, 
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
-`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with DLYP_X1 as `signoff extract` writes it from the layout, written to reports/pulse_path.md. It runs 960 ngspice transients, about two CPU hours (the committed report took 26 minutes with `PULSE_PATH_WORKERS=5` on eight cores that ran other work beside it; the default is 2), so `make test` does not run it. Its ngspice runs, like every other of the project, go through `kadelo/spice.py`, which gives each run its own folder and the kit's `.spiceinit` with one thread; a unit test fails when a netlist, DLYP_X1's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
+`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with DLYP_X1 as `signoff extract` writes it from the layout, written to reports/pulse_path.md. It runs 960 ngspice transients, about two CPU hours (the committed report took 22 minutes with `PULSE_PATH_WORKERS=6` on eight cores; the default is 2), so `make test` does not run it. Its ngspice runs, like every other of the project, go through `kadelo/spice.py`, which gives each run its own folder and the kit's `.spiceinit` with one thread; a unit test fails when a netlist, DLYP_X1's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
 
 The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). Every probe cell is drawn into one layout, far enough apart that no rule reaches across, so the kit's DRC runs once. `make area` sets every drawn cell beside the kit cell of the same function and gives the least width the rings allow it (reports/area.md). `make pictures` draws the layout pictures of the documents.
 

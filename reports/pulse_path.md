@@ -4,6 +4,7 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit
 
 | Input | SHA-256, first 16 digits |
 | --- | --- |
+| kadelo/__init__.py | 46bf0fa4b01ab663 |
 | cells/DLYP_X1/netlist.py | a157dd8cfb143089 |
 | cells/NAND2_X2/netlist.py | f8e7e8ba3ac42589 |
 | cells/NOR2_X2/netlist.py | 6dd86e1f1216e2ed |
@@ -14,11 +15,11 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit
 | kadelo/devices.py | 75fc98552af104a9 |
 | kadelo/netlist.py | 0dec9d3fb841e030 |
 | kadelo/cdl.py | 153f0fa9bf7be783 |
-| kadelo/pulsepath.py | 701d50d65d44799d |
-| kadelo/spice.py | 074f3a18b009d0f3 |
+| kadelo/pulsepath.py | b32c85b1b17ed786 |
+| kadelo/spice.py | 6095a78f72da533e |
 | cells/DLYP_X1/stick.yaml | 593efcf512416738 |
 | kadelo/stick.py | ab6e9eb5573bc22a |
-| kadelo/layout.py | 1a1286f134b0b8ab |
+| kadelo/layout.py | c09197a249ca44a5 |
 | kadelo/template.py | e36a5a2c5cdaff3c |
 
 | Extracted netlist | SHA-256, first 16 digits |

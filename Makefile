@@ -6,6 +6,8 @@ HDL21_VENV := .venv-hdl21
 PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
 RING_LVS_WORKERS ?= 2
+# the characteriser's pool; empty gives one worker for each core
+CHARACTERISE_WORKERS ?=
 PULSE_PATH_WORKERS ?= 2
 
 # a cell is drawn once it has a stick; cells with a netlist only are sized by the path study
@@ -13,13 +15,14 @@ CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/stick.yaml))))
 CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kadelo_site.lef
+LOGIC := $(wildcard cells/*/logic.yaml)
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef views test unit signoff probe area ring-lvs pulse-path pictures clean
+.PHONY: all cdl gds lef extract lib verilog views test unit signoff probe area ring-lvs pulse-path pictures clean
 .DELETE_ON_ERROR:
 
-all: cdl gds lef
+all: cdl gds lef lib verilog
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -46,6 +49,26 @@ build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl kadelo/lef.py $(VENV)/.installe
 
 build/lef/kadelo_site.lef: kadelo/lef.py kadelo/template.py $(VENV)/.installed
 	$(PY) -m kadelo.lef site $@
+
+# the netlists that signoff extract writes are the ones that Liberty is characterised on
+build/extracted.stamp: $(CDL) $(GDS) signoff/kadelo.toml
+	signoff extract signoff/kadelo.toml $(CELLS)
+	touch $@
+
+extract: build/extracted.stamp
+
+# Liberty at the six CI corners, and the Verilog models from the typical one
+build/lib.stamp: build/extracted.stamp $(LEF) $(LOGIC) signoff/kadelo.limits.toml kadelo/__init__.py \
+		kadelo/spice.py kadelo/characterise.py kadelo/liberty.py $(VENV)/.installed
+	$(PY) -m kadelo.characterise $(if $(CHARACTERISE_WORKERS),--workers $(CHARACTERISE_WORKERS))
+	touch $@
+
+build/verilog.stamp: build/lib.stamp kadelo/verilog.py kadelo/liberty.py
+	$(PY) -m kadelo.verilog
+	touch $@
+
+lib: build/lib.stamp
+verilog: build/verilog.stamp
 
 doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
 	$(PY) -m kadelo.picture $* $< $@
@@ -82,14 +105,16 @@ pulse-path: $(HDL21_VENV)/.installed build/gds/DLYP_X1.gds build/cdl/DLYP_X1.cdl
 
 # copy the built views and reports over the committed ones, for a commit
 views: all probe area
-	mkdir -p views/cdl views/lef reports
+	mkdir -p views/cdl views/lef views/lib views/verilog reports
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 	cp build/probe/template_probe.md build/reports/area.md reports/
 
 test: unit probe ring-lvs signoff
 
-build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF) \
+build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF) build/lib.stamp \
 		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	touch $@

@@ -1,0 +1,244 @@
+"""Liberty files through liberty-parser: written from the characteriser's results, and read back."""
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from kadelo import BuildError
+from kadelo import characterise as ch
+
+DELAY_TEMPLATE = "delay_7x7"
+ENERGY_TEMPLATE = "energy_7x7"
+
+# units of the tables
+NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return EscapedString(", ".join(number(value) for value in values))
+
+
+def table(kind, template, slews, loads, values):
+    """A 7 x 7 table group; values[slew][load] in the table's unit."""
+    return Group(kind, [template], [
+        Attribute("index_1", [row(slews)]),
+        Attribute("index_2", [row(loads)]),
+        Attribute("values", [row(line) for line in values])])
+
+
+def scalar(kind, value):
+    return Group(kind, ["scalar"], [Attribute("values", [row([value])])])
+
+
+def when(levels):
+    """Liberty's condition for {pin: 0 or 1}, in the order given."""
+    return EscapedString("&".join(pin if level else f"!{pin}" for pin, level in levels))
+
+
+def sdf_cond(levels):
+    return EscapedString(" && ".join(f"{pin}==1'b{level}" for pin, level in levels))
+
+
+def state_name(cell, bits):
+    return "".join(str(bit) for bit in bits) or "-"
+
+
+def leakage_w(supply_a, vdd):
+    """Power drawn from VDD by a current through the VDD source, which is negative when it supplies."""
+    return -supply_a * vdd
+
+
+def arc_tables(cell, arc, points, leakage, vdd):
+    """Delay, slew and internal energy tables of one arc, each as values[slew][load].
+
+    The energy of an edge is what VDD gives from the start of the edge until the next
+    one, less the leakage in the state after it and, where the output rises, less
+    the load's C V^2.
+    """
+    high = {**dict(arc.side), **dict(arc.when), arc.pin: 1}
+    low = {**high, arc.pin: 0}
+    leak_high = leakage_w(leakage[state_name(cell, [high.get(pin, 0) for pin in cell.inputs])], vdd)
+    leak_low = leakage_w(leakage[state_name(cell, [low.get(pin, 0) for pin in cell.inputs])], vdd)
+
+    tables = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                    "rise_power", "fall_power")}
+    for slew in ch.SLEWS_NS:
+        lines = {name: [] for name in tables}
+        for load in cell.loads_ff:
+            d1, s1, d2, s2, q1, q2, t2, stop = points[slew, load]
+            cv2 = load * 1e-15 * vdd * vdd
+            e1 = -q1 * vdd - leak_high * t2
+            e2 = -q2 * vdd - leak_low * (stop - t2)
+            if arc.positive:
+                rise, fall = (d1, s1, e1 - cv2), (d2, s2, e2)
+            else:
+                rise, fall = (d2, s2, e2 - cv2), (d1, s1, e1)
+            for name, value in zip(("cell_rise", "rise_transition", "rise_power"), rise):
+                lines[name].append(value)
+            for name, value in zip(("cell_fall", "fall_transition", "fall_power"), fall):
+                lines[name].append(value)
+        for name in tables:
+            unit = PJ if name.endswith("power") else NS
+            tables[name].append([value / unit for value in lines[name]])
+    return tables
+
+
+def input_pin(cell, pin, charges, leakage, vdd, is_code):
+    c1, c2, q1, q2, t2, stop = charges[pin]
+    rise, fall = -c1 / vdd / PF, c2 / vdd / PF
+    attributes = [Attribute("direction", "input"),
+                  Attribute("capacitance", number((rise + fall) / 2)),
+                  Attribute("rise_capacitance", number(rise)),
+                  Attribute("fall_capacitance", number(fall)),
+                  Attribute("max_transition", number(ch.SLEWS_NS[-1])),
+                  Attribute("related_power_pin", "VDD"),
+                  Attribute("related_ground_pin", "VSS")]
+    groups = []
+    if is_code:
+        # a code pin switches no output, so its energy stands on the pin itself
+        levels = {other: 0 for other in cell.inputs} | ch.pin_state(cell, pin)
+        high = state_name(cell, [1 if other == pin else levels[other] for other in cell.inputs])
+        low = state_name(cell, [0 if other == pin else levels[other] for other in cell.inputs])
+        energy_rise = -q1 * vdd - leakage_w(leakage[high], vdd) * t2
+        energy_fall = -q2 * vdd - leakage_w(leakage[low], vdd) * (stop - t2)
+        groups.append(Group("internal_power", [], [], [scalar("rise_power", energy_rise / PJ),
+                                                        scalar("fall_power", energy_fall / PJ)]))
+    return Group("pin", [pin], attributes, groups)
+
+
+def output_pin(cell, output, results, corner):
+    function = cell.logic.outputs[output]
+    attributes = [Attribute("direction", "output"),
+                  Attribute("function", EscapedString(function)),
+                  Attribute("related_power_pin", "VDD"),
+                  Attribute("related_ground_pin", "VSS")]
+    groups = []
+    cell_arcs = [arc for arc in ch.arcs(cell.logic, cell.inputs) if arc.output == output]
+    if cell_arcs:
+        attributes.insert(2, Attribute("max_capacitance", number(cell.loads_ff[-1] / 1000)))
+    leakage, _ = results[ch.Job(cell.name, corner)]
+    loads_pf = [load / 1000 for load in cell.loads_ff]
+    for arc in cell_arcs:
+        tables = arc_tables(cell, arc, results[ch.Job(cell.name, corner, arc)], leakage, corner.vdd)
+        condition = [Attribute("when", when(arc.when)), Attribute("sdf_cond", sdf_cond(arc.when))] if arc.when else []
+        timing = [table(name, DELAY_TEMPLATE, ch.SLEWS_NS, loads_pf, tables[name])
+                  for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+        groups.append(Group("timing", [], [
+            Attribute("related_pin", EscapedString(arc.pin)),
+            Attribute("timing_sense", "positive_unate" if arc.positive else "negative_unate"),
+            Attribute("timing_type", "combinational"), *condition], timing))
+        power = [table(name, ENERGY_TEMPLATE, ch.SLEWS_NS, loads_pf, tables[name])
+                 for name in ("rise_power", "fall_power")]
+        groups.append(Group("internal_power", [], [
+            Attribute("related_pin", EscapedString(arc.pin)), *condition[:1]], power))
+    return Group("pin", [output], attributes, groups)
+
+
+def pg_pins():
+    return [Group("pg_pin", ["VDD"], [Attribute("voltage_name", "VDD"), Attribute("pg_type", "primary_power")]),
+            Group("pg_pin", ["VSS"], [Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")])]
+
+
+def cell_group(cell, results, corner):
+    attributes = [Attribute("area", number(cell.area))]
+    if cell.logic is None:
+        # taps and fills: rails and ties only
+        attributes += [Attribute("cell_leakage_power", "0"), Attribute("dont_touch", "true"),
+                       Attribute("dont_use", "true")]
+        if cell.name.startswith("FILL"):
+            attributes.append(Attribute("is_filler_cell", "true"))
+        return Group("cell", [cell.name], attributes, pg_pins())
+
+    leakage, charges = results[ch.Job(cell.name, corner)]
+    powers = {state: leakage_w(current, corner.vdd) / PW for state, current in leakage.items()}
+    attributes.append(Attribute("cell_leakage_power", number(sum(powers.values()) / len(powers))))
+    groups = []
+    if cell.inputs:
+        for state, power in powers.items():
+            levels = list(zip(cell.inputs, (int(bit) for bit in state)))
+            groups.append(Group("leakage_power", [], [Attribute("value", number(power)),
+                                                      Attribute("when", when(levels))]))
+    groups += pg_pins()
+    for pin in cell.inputs:
+        groups.append(input_pin(cell, pin, charges, leakage, corner.vdd, pin in cell.logic.codes))
+    for output in cell.outputs:
+        groups.append(output_pin(cell, output, results, corner))
+    return Group("cell", [cell.name], attributes, groups)
+
+
+def templates():
+    variables = [Attribute("variable_1", "input_net_transition"),
+                 Attribute("variable_2", "total_output_net_capacitance"),
+                 Attribute("index_1", [row(ch.SLEWS_NS)]),
+                 Attribute("index_2", [row([load / 1000 for load in ch.LOADS_FF])])]
+    return [Group("lu_table_template", [DELAY_TEMPLATE], list(variables)),
+            Group("power_lut_template", [ENERGY_TEMPLATE], list(variables))]
+
+
+def library(name, corner, cells, results):
+    """The library group of one corner."""
+    vdd, temp = number(corner.vdd), number(corner.temp)
+    attributes = [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString("1ns")),
+        Attribute("voltage_unit", EscapedString("1V")),
+        Attribute("current_unit", EscapedString("1uA")),
+        Attribute("leakage_power_unit", EscapedString("1pW")),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+        Attribute("voltage_map", ["VDD", vdd]),
+        Attribute("voltage_map", ["VSS", "0"]),
+        Attribute("nom_process", "1"),
+        Attribute("nom_temperature", temp),
+        Attribute("nom_voltage", vdd),
+        Attribute("default_operating_conditions", corner.name),
+        Attribute("input_threshold_pct_rise", number(ch.DELAY_AT * 100)),
+        Attribute("input_threshold_pct_fall", number(ch.DELAY_AT * 100)),
+        Attribute("output_threshold_pct_rise", number(ch.DELAY_AT * 100)),
+        Attribute("output_threshold_pct_fall", number(ch.DELAY_AT * 100)),
+        Attribute("slew_lower_threshold_pct_rise", number(ch.SLEW_FROM * 100)),
+        Attribute("slew_lower_threshold_pct_fall", number(ch.SLEW_FROM * 100)),
+        Attribute("slew_upper_threshold_pct_rise", number(ch.SLEW_TO * 100)),
+        Attribute("slew_upper_threshold_pct_fall", number(ch.SLEW_TO * 100)),
+        Attribute("slew_derate_from_library", "1"),
+        Attribute("default_max_transition", number(ch.SLEWS_NS[-1])),
+        Attribute("default_input_pin_cap", "0"),
+        Attribute("default_output_pin_cap", "0"),
+        Attribute("default_inout_pin_cap", "0"),
+        Attribute("default_leakage_power_density", "0"),
+        Attribute("default_cell_leakage_power", "0"),
+        Attribute("default_fanout_load", "1"),
+    ]
+    groups = [Group("operating_conditions", [corner.name], [Attribute("process", "1"),
+                                                             Attribute("temperature", temp),
+                                                             Attribute("voltage", vdd)]),
+              *templates(),
+              *(cell_group(cell, results, corner) for cell in cells)]
+    return Group("library", [name], attributes, groups)
+
+
+def write(path, group, command):
+    """Writes a library group with a header that names the command that made it."""
+    text = (f"/* {group.args[0]}: Kadelo cells, characterised by {command}\n"
+            f"   from the netlists that signoff extract writes; rebuilt, not edited. */\n\n")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text + str(group) + "\n")
+
+
+def read(path):
+    """A Liberty file's library group, or a BuildError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"no Liberty file at {path}")
+    try:
+        group = parse_liberty(path.read_text())
+    except Exception as error:
+        raise BuildError(f"{path} can't be read as Liberty: {type(error).__name__}: {error}") from None
+    if group.group_name != "library":
+        raise BuildError(f"{path} holds a {group.group_name} group where a library must be")
+    return group

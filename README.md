@@ -26,10 +26,28 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is sig
 | CDL | `kadelo/netlist.py` from `cells/CELL/netlist.py` | `build/cdl/CELL.cdl` | `views/cdl/CELL.cdl` |
 | GDS | `kadelo/layout.py` from the stick and the CDL | `build/gds/CELL.gds` | no |
 | LEF | `kadelo/lef.py` from the GDS and the CDL | `build/lef/CELL.lef`, `build/lef/kadelo_site.lef` | `views/lef/` |
+| Liberty | `kadelo/characterise.py` and `kadelo/liberty.py` from the netlists of `signoff extract` | `build/lib/kadelo_CORNER.lib` | `views/lib/` |
+| Verilog | `kadelo/verilog.py` from the typical Liberty | `build/verilog/CELL.v` | `views/verilog/` |
 
 Signoff judges the views in `build/`, and its `rebuilt` check holds the committed copies equal to them. After a change, `make views` copies the built views over the committed ones.
 
 Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a subcircuit with quoted values (`xmn ... sg13_lv_nmos w='0.74u'`), which the kit's KLayout LVS does not read as a device. `kadelo/netlist.py` therefore compiles the Hdl21 module with ihp-hdl21 and walks its instances itself. It writes one `M` line for each device with plain values (`Mmn Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u`), and a `*.PININFO` line with each port's direction. It refuses an NMOS whose bulk is not on VSS, a PMOS whose bulk is not on VDD, and any device that is not `sg13_lv_nmos` or `sg13_lv_pmos`.
+
+## Characterisation
+
+`make lib` extracts every drawn cell with `signoff extract` and characterises the netlists it writes (build/extracted/) in ngspice at the six corners of signoff/kadelo.limits.toml. Each job is one cell, one arc and one corner, and it sweeps its whole 7 x 7 table in one ngspice process. Jobs run in a pool of workers (`CHARACTERISE_WORKERS`, by default one for each core), each with its own run folder under build/characterise/ and one ngspice thread. A job whose simulation fails, or whose log lacks a measure, stops the run with the cell, arc and corner named, and no Liberty file is written.
+
+| Figure | How it is taken |
+| --- | --- |
+| delay, slew | a straight ramp on the input, delays at 50 % of VDD, slews from 20 % to 80 % with a derate of 1 |
+| table axes | input slews 0.01 to 0.64 ns, loads 1 to 64 fF times the drive in `cells/CELL/logic.yaml` |
+| pin capacitance | charge into the pin over the swing, for the rising and the falling ramp, at 0.08 ns and 8 fF |
+| leakage | VDD current in every input state (`when` in Liberty), and their mean for the cell |
+| internal energy | VDD energy from an edge until the next one, less leakage and, where the output rises, the load's C V^2 |
+
+Each cell's logic is given in `cells/CELL/logic.yaml`: the function of each output, the drive, and for DLYP_X1 the code pins B1 and B0, which switch no output. DLYP_X1 therefore has four arcs from A to Y, one for each code, and its code pins carry a capacitance and an energy of their own. `make verilog` writes a model for each cell with logic, whose `specify` delays are the typical corner's cell_rise and cell_fall at the fourth slew and the fourth load of its tables (0.08 ns and 8 fF for an X1 cell).
+
+TAP and FILL1 hold no transistor and have no logic, so they have no Verilog model and no arcs, and Liberty gives them an area only. Signoff's logic and arcs checks take the `rails` bench in their place (benches/rails.sp), whose rows tap_rails and fill_rails hold the DC current between VDD and VSS of each cell under 1 pA at every corner. Note that a short between the rails never reaches the bench, because signoff refuses to extract a cell whose VDD and VSS are one net, and its lvs check fails it. A TAP drawn with its rails joined on a copy of the project gave exactly that, so the rows have no planted case yet (signoff/pending).
 
 ## Cells
 

@@ -250,8 +250,9 @@ def header(job, cell, pdk_root):
             f"X1 {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
 
 
-def source(pin, low, high):
-    return f"V{pin.lower()} {pin.lower()} 0 PULSE({low:g} {high:g} 0 1p 1p 1n 2n)"
+def source(pin, level):
+    """A pin's source, held at level until a run alters its pulse."""
+    return f"V{pin.lower()} {pin.lower()} 0 PULSE({level:g} {level:g} 0 1p 1p 1n 2n)"
 
 
 def edge_lines(vdd, pin, drive):
@@ -276,7 +277,7 @@ def arc_deck(job, cell, pdk_root):
     lines = header(job, cell, pdk_root)
     for pin in cell.inputs:
         level = 0 if pin == arc.pin else held.get(pin, 0) * vdd
-        lines.append(source(pin, level, level))
+        lines.append(source(pin, level))
     for output in cell.outputs:
         lines.append(f"C{output.lower()} {output.lower()} 0 {cell.loads_ff[0]:g}f")
 
@@ -284,19 +285,18 @@ def arc_deck(job, cell, pdk_root):
     first, second = ("rise", "fall") if arc.positive else ("fall", "rise")
     mid, low, high = DELAY_AT * vdd, SLEW_FROM * vdd, SLEW_TO * vdd
 
-    def slew(edge, name, until):
+    def slew(edge, name):
         start, stop = (low, high) if edge == "rise" else (high, low)
-        return (f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1 "
-                f"{until}")
+        return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
 
     lines += [".control", f"foreach slew {' '.join(f'{slew:g}n' for slew in SLEWS_NS)}",
               f"foreach load {' '.join(f'{load:g}f' for load in cell.loads_ff)}",
               f"alter c{out} = $load",
               *edge_lines(vdd, arc.pin, cell.logic.drive),
               f"meas tran d1 trig v({pin}) val={mid:g} rise=1 targ v({out}) val={mid:g} {first}=1",
-              slew(first, "s1", ""),
+              slew(first, "s1"),
               f"meas tran d2 trig v({pin}) val={mid:g} fall=1 targ v({out}) val={mid:g} {second}=1",
-              slew(second, "s2", ""),
+              slew(second, "s2"),
               "meas tran q1 integ i(vdd) from=0 to=$&t2",
               "meas tran q2 integ i(vdd) from=$&t2 to=$&tstop",
               "echo point $slew $load $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&t2 $&tstop",
@@ -318,7 +318,7 @@ def pins_deck(job, cell, pdk_root):
     vdd = job.corner.vdd
     lines = header(job, cell, pdk_root)
     for pin in cell.inputs:
-        lines.append(source(pin, 0, 0))
+        lines.append(source(pin, 0))
     for output in cell.outputs:
         lines.append(f"C{output.lower()} {output.lower()} 0 {PIN_LOAD_FF * cell.logic.drive:g}f")
     lines.append(".control")

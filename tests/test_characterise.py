@@ -263,3 +263,44 @@ def test_one_and_two_workers_give_the_same_liberty(tmp_path):
     assert texts[0] == texts[1]
     assert "cell (INV_X1)" in texts[0]
     assert tracked_tree() == before
+
+
+def test_energy_split_matches_a_second_simulation(tmp_path):
+    """INV_X1's rise_power and fall_power at 0.08 ns and 8 fF in the typical Liberty, against a
+    plain transient of one rising and one falling input, integrated here from its waveforms."""
+    from kadelo import liberty, spice
+
+    lib = ROOT / "build" / "lib" / "kadelo_tt_1p20V_27C.lib"
+    if not lib.is_file():
+        pytest.fail(f"no typical Liberty at {lib}; run make lib first")
+    power = liberty.read(lib).get_group("cell", "INV_X1").get_group("pin", "Y").get_group("internal_power")
+    rise = power.get_group("rise_power").get_array("values")[3][3] * 1e-12
+    fall = power.get_group("fall_power").get_array("values")[3][3] * 1e-12
+
+    # input up at 0.1 ns and down at 2.2 ns, each ramp 0.08 ns from 20 % to 80 %
+    ramp, vdd, load = 0.08e-9 / 0.6, 1.2, 8e-15
+    down = 2.2e-9
+    deck = "\n".join([
+        "* INV_X1 energy, second simulation",
+        f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        ".temp 27",
+        f".include {ch.spice.EXTRACTED_DIR / 'INV_X1.spice'}",
+        f"VDD vdd 0 {vdd}", "VSS vss 0 0",
+        f"VA a 0 PWL(0 0 0.1n 0 {0.1e-9 + ramp:.6e} {vdd} {down:.6e} {vdd} {down + ramp:.6e} 0 4.3n 0)",
+        "X1 a y vdd vss INV_X1", f"CL y 0 {load:g}",
+        ".control", "tran 0.5p 4.3n 0 0.5p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata waves.txt v(a) v(y) i(vdd)", ".endc", ".end"])
+    spice.run(tmp_path, deck + "\n", spice.spiceinit(os.environ["PDK_ROOT"]), "INV_X1 energy", outputs=("waves.txt",))
+    waves = spice.read_waves(tmp_path / "waves.txt", "INV_X1 energy", {"supply": "i(vdd)"})
+
+    def drawn(start, stop):
+        time, current = waves["time"], waves["supply"]
+        charge = sum((time[k] - time[k - 1]) * 1e-12 * (current[k] + current[k - 1]) / 2
+                     for k in range(1, len(time)) if start <= time[k - 1] and time[k] <= stop)
+        return -charge * vdd
+
+    # output falls after the first edge and rises after the second, charging the load
+    falling = drawn(0, down * 1e12)
+    rising = drawn(down * 1e12, 4.3e3) - load * vdd * vdd
+    assert fall == pytest.approx(falling, abs=0.1e-15)
+    assert rise == pytest.approx(rising, rel=0.05)

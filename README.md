@@ -45,6 +45,8 @@ Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a su
 | leakage | VDD current in every input state (`when` in Liberty), and their mean for the cell |
 | internal energy | VDD energy from an edge until the next one, less leakage and, where the output rises, the load's C V^2 |
 
+The energy of a falling output can be negative. INV_X1's fall_power at 0.08 ns and 8 fF is -0.587 fJ at the typical corner, because the rising input pushes charge back into VDD through the gate and wiring capacitance between them. A unit test takes rise_power and fall_power at that point again from a plain transient of one rising and one falling input, integrated from its waveforms, and holds them to 5 % and 0.1 fJ (4.365 against 4.372 fJ, and -0.587 against -0.587 fJ, with the Liberty of commit a563306).
+
 Each cell's logic is given in `cells/CELL/logic.yaml`: the function of each output, the drive, and for DLYP_X1 the code pins B1 and B0, which switch no output. DLYP_X1 therefore has four arcs from A to Y, one for each code, and its code pins carry a capacitance and an energy of their own. `make verilog` writes a model for each cell with logic, whose `specify` delays are the typical corner's cell_rise and cell_fall at the fourth slew and the fourth load of its tables (0.08 ns and 8 fF for an X1 cell).
 
 TAP and FILL1 hold no transistor and have no logic, so they have no Verilog model and no arcs, and Liberty gives them an area only. Signoff's logic and arcs checks take the `rails` bench in their place (benches/rails.sp), whose rows tap_rails and fill_rails hold the DC current between VDD and VSS of each cell under 1 pA at every corner. Note that a short between the rails never reaches the bench, because signoff refuses to extract a cell whose VDD and VSS are one net, and its lvs check fails it. A TAP drawn with its rails joined on a copy of the project gave exactly that, so the rows have no planted case yet (signoff/pending).

@@ -330,7 +330,11 @@ def pins_deck(job, cell, pdk_root):
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
         levels = dict(zip(cell.inputs, bits))
         state = "".join(str(bit) for bit in bits) or "-"
-        lines += [*hold(levels), "op", "let supply = i(vdd)", f"echo leak {state} $&supply", "destroy all"]
+        # the inputs' own sources count too, because a high gate leaks into its driver
+        inputs = [f"let input{index} = i(v{pin.lower()})" for index, pin in enumerate(cell.inputs)]
+        echoed = " ".join(f"$&input{index}" for index in range(len(cell.inputs)))
+        lines += [*hold(levels), "op", "let supply = i(vdd)", *inputs, f"echo leak {state} $&supply {echoed}".rstrip(),
+                  "destroy all"]
 
     for pin in cell.inputs:
         levels = {other: 0 for other in cell.inputs} | pin_state(cell, pin)
@@ -390,14 +394,15 @@ def read_arc(log, job, cell):
 
 
 def read_pins(log, job, cell):
-    """Supply current in each input state, and each input's charges: ({state: A}, {pin: values})."""
+    """The currents of the VDD source and of each input's source in each input state, and each
+    input's charges: ({state: [VDD, inputs...] in A}, {pin: values})."""
     states = ["".join(str(bit) for bit in bits) or "-"
               for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
     leaks = result_lines(log, job, "leak")
     if [words[:1] for words in leaks] != [[state] for state in states]:
         raise CharacterisationError(f"{job.where}: ngspice gave the leakage of {len(leaks)} of the "
                                     f"{len(states)} input states")
-    leakage = {state: numbers(words[1:], 1, job, f"the leakage in state {state}")[0]
+    leakage = {state: numbers(words[1:], 1 + len(cell.inputs), job, f"the leakage in state {state}")
                for state, words in zip(states, leaks)}
     pins = result_lines(log, job, "pin")
     if [words[:1] for words in pins] != [[pin] for pin in cell.inputs]:

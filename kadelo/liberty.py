@@ -48,22 +48,28 @@ def state_name(cell, bits):
     return "".join(str(bit) for bit in bits) or "-"
 
 
-def leakage_w(supply_a, vdd):
-    """Power drawn from VDD by a current through the VDD source, which is negative when it supplies."""
-    return -supply_a * vdd
+def supply_w(currents, vdd):
+    """Power drawn from VDD, whose source current is negative when it supplies."""
+    return -currents[0] * vdd
+
+
+def leakage_w(state, currents, vdd):
+    """Power drawn from VDD and from the sources of the inputs that are high in state."""
+    levels = [int(bit) for bit in state] if state != "-" else []
+    return supply_w(currents, vdd) - sum(current * level * vdd for current, level in zip(currents[1:], levels))
 
 
 def arc_tables(cell, arc, points, leakage, vdd):
     """Delay, slew and internal energy tables of one arc, each as values[slew][load].
 
     The energy of an edge is what VDD gives from the start of the edge until the next
-    one, less the leakage in the state after it and, where the output rises, less
+    one, less VDD's leakage in the state after it and, where the output rises, less
     the load's C V^2.
     """
     high = {**dict(arc.side), **dict(arc.when), arc.pin: 1}
     low = {**high, arc.pin: 0}
-    leak_high = leakage_w(leakage[state_name(cell, [high.get(pin, 0) for pin in cell.inputs])], vdd)
-    leak_low = leakage_w(leakage[state_name(cell, [low.get(pin, 0) for pin in cell.inputs])], vdd)
+    leak_high = supply_w(leakage[state_name(cell, [high.get(pin, 0) for pin in cell.inputs])], vdd)
+    leak_low = supply_w(leakage[state_name(cell, [low.get(pin, 0) for pin in cell.inputs])], vdd)
 
     tables = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                     "rise_power", "fall_power")}
@@ -104,8 +110,8 @@ def input_pin(cell, pin, charges, leakage, vdd, is_code):
         levels = {other: 0 for other in cell.inputs} | ch.pin_state(cell, pin)
         high = state_name(cell, [1 if other == pin else levels[other] for other in cell.inputs])
         low = state_name(cell, [0 if other == pin else levels[other] for other in cell.inputs])
-        energy_rise = -q1 * vdd - leakage_w(leakage[high], vdd) * t2
-        energy_fall = -q2 * vdd - leakage_w(leakage[low], vdd) * (stop - t2)
+        energy_rise = -q1 * vdd - supply_w(leakage[high], vdd) * t2
+        energy_fall = -q2 * vdd - supply_w(leakage[low], vdd) * (stop - t2)
         groups.append(Group("internal_power", [], [], [scalar("rise_power", energy_rise / PJ),
                                                         scalar("fall_power", energy_fall / PJ)]))
     return Group("pin", [pin], attributes, groups)
@@ -155,7 +161,7 @@ def cell_group(cell, results, corner):
         return Group("cell", [cell.name], attributes, pg_pins())
 
     leakage, charges = results[ch.Job(cell.name, corner)]
-    powers = {state: leakage_w(current, corner.vdd) / PW for state, current in leakage.items()}
+    powers = {state: leakage_w(state, currents, corner.vdd) / PW for state, currents in leakage.items()}
     attributes.append(Attribute("cell_leakage_power", number(sum(powers.values()) / len(powers))))
     groups = []
     if cell.inputs:

@@ -154,7 +154,7 @@ def table_lines(cell, drop=None):
     return lines
 
 
-PINS = ["leak 0 -3e-11", "leak 1 -5e-11", "pin A -4e-15 4e-15 5e-16 -1e-14 1e-9 2e-9"]
+PINS = ["leak 0 -3e-11 0", "leak 1 -5e-11 -2e-12", "pin A -4e-15 4e-15 5e-16 -1e-14 1e-9 2e-9"]
 
 
 def stand_in(tmp_path, fake_ngspice, arc_lines, pins_lines=PINS, arc_exit=0):
@@ -172,7 +172,7 @@ def test_run_reads_every_table_point(tmp_path, fake_ngspice):
     assert len(table) == 49
     assert table[0.64, 64.0] == [1e-11, 2e-11, 3e-11, 4e-11, 1e-16, -5e-15, 1e-9, 2e-9]
     leakage, charges = results[ch.Job("INV_X1", CORNER)]
-    assert leakage == {"0": -3e-11, "1": -5e-11}
+    assert leakage == {"0": [-3e-11, 0.0], "1": [-5e-11, -2e-12]}
     assert charges["A"][0] == -4e-15
 
 
@@ -216,7 +216,7 @@ def test_garbled_table_stops_the_run(tmp_path, fake_ngspice, change, message):
 @pytest.mark.parametrize("pins, message", [
     (PINS[1:], "ngspice gave the leakage of 1 of the 2 input states"),
     (PINS[:2], "ngspice gave the charge of 0 of the 1 inputs"),
-    (["leak 0 -3e-11", "leak 1", PINS[2]], "the leakage in state 1 has 0 of its 1 measures"),
+    (["leak 0 -3e-11 0", "leak 1 -5e-11", PINS[2]], "the leakage in state 1 has 1 of its 2 measures"),
 ])
 def test_missing_pin_measure_stops_the_run(tmp_path, fake_ngspice, pins, message):
     cell = inverter(tmp_path)

@@ -42,8 +42,10 @@ def results(cells, leakage=None, charges=CHARGES):
         if cell.logic is None:
             continue
         states = ["".join(bits) or "-" for bits in itertools.product("01", repeat=len(cell.inputs))]
-        found[ch.Job(cell.name, CORNER)] = (leakage or {state: -1e-9 for state in states},
-                                            {pin: charges for pin in cell.inputs})
+        # a bare number is the VDD current alone, with no current from the inputs' sources
+        currents = {state: value if isinstance(value, list) else [value] + [0.0] * len(cell.inputs)
+                    for state, value in (leakage or {state: -1e-9 for state in states}).items()}
+        found[ch.Job(cell.name, CORNER)] = (currents, {pin: charges for pin in cell.inputs})
         for arc in ch.arcs(cell.logic, cell.inputs):
             found[ch.Job(cell.name, CORNER, arc)] = points(cell)
     return found
@@ -154,6 +156,15 @@ def test_leakage_per_state(tmp_path, low, high):
     found = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
     assert found == {"!A": pytest.approx(-low * VDD / 1e-12), "A": pytest.approx(-high * VDD / 1e-12)}
     assert cell["cell_leakage_power"] == pytest.approx(2400)
+
+
+def test_leakage_counts_the_high_inputs_sources(tmp_path):
+    """A high input's gate leaks into its driver, and a low input's source carries nothing to count."""
+    leakage = {"0": [-1e-9, -5e-12], "1": [-3e-9, -2e-12]}
+    library = build(tmp_path, [INV], results([INV], leakage=leakage))
+    found = {group["when"].value: group["value"]
+             for group in library.get_group("cell", "INV_X1").get_groups("leakage_power")}
+    assert found == {"!A": pytest.approx(1200), "A": pytest.approx(3600 + 2.4)}
 
 
 def test_leakage_when_in_port_order(tmp_path):

@@ -58,37 +58,37 @@ library (kadelo_ss_1p08V_125C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 854.932;
+    cell_leakage_power : 862.653;
     leakage_power () {
       value : 278.631;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 530.835;
+      value : 534.126;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 529.034;
+      value : 531.264;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 674.088;
+      value : 679.61;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 884.265;
+      value : 894.19;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 1267.06;
+      value : 1280.26;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 1265.24;
+      value : 1277.39;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 1410.31;
+      value : 1425.75;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_ss_1p08V_125C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 301.306;
+    cell_leakage_power : 303.455;
     leakage_power () {
       value : 131.914;
       when : "!A";
     }
     leakage_power () {
-      value : 470.697;
+      value : 474.996;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_ss_1p08V_125C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 308.674;
+    cell_leakage_power : 311.826;
     leakage_power () {
       value : 42.0088;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 131.914;
+      value : 135.924;
       when : "!A&B";
     }
     leakage_power () {
-      value : 119.396;
+      value : 119.397;
       when : "A&!B";
     }
     leakage_power () {
-      value : 941.378;
+      value : 949.974;
       when : "A&B";
     }
     pg_pin (VDD) {

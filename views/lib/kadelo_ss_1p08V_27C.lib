@@ -58,37 +58,37 @@ library (kadelo_ss_1p08V_27C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 12.2444;
+    cell_leakage_power : 17.1703;
     leakage_power () {
       value : 12.2066;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 15.0493;
+      value : 17.1346;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 13.8531;
+      value : 15.2629;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 15.9873;
+      value : 19.4825;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 7.10519;
+      value : 13.464;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 11.3373;
+      value : 19.7784;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 10.1412;
+      value : 17.9068;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 12.2755;
+      value : 22.1264;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_ss_1p08V_27C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 3.65429;
+    cell_leakage_power : 5.03087;
     leakage_power () {
       value : 4.42723;
       when : "!A";
     }
     leakage_power () {
-      value : 2.88134;
+      value : 5.63451;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_ss_1p08V_27C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 5.46291;
+    cell_leakage_power : 7.48962;
     leakage_power () {
       value : 7.36185;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 4.42723;
+      value : 7.0275;
       when : "!A&B";
     }
     leakage_power () {
-      value : 4.29991;
+      value : 4.30014;
       when : "A&!B";
     }
     leakage_power () {
-      value : 5.76264;
+      value : 11.269;
       when : "A&B";
     }
     pg_pin (VDD) {

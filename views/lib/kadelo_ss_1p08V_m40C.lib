@@ -58,37 +58,37 @@ library (kadelo_ss_1p08V_m40C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 4.94798;
+    cell_leakage_power : 8.20964;
     leakage_power () {
       value : 7.34232;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 8.1603;
+      value : 9.54228;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 7.33647;
+      value : 8.26886;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 8.14974;
+      value : 10.4641;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 1.73395;
+      value : 5.9438;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 2.56514;
+      value : 8.15577;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 1.74136;
+      value : 6.88239;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 2.5546;
+      value : 9.07762;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_ss_1p08V_m40C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 1.27057;
+    cell_leakage_power : 2.18217;
     leakage_power () {
       value : 2.51447;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0266687;
+      value : 1.84987;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_ss_1p08V_m40C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 2.50587;
+    cell_leakage_power : 3.85175;
     leakage_power () {
       value : 4.96898;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 2.51447;
+      value : 4.25142;
       when : "!A&B";
     }
     leakage_power () {
-      value : 2.48671;
+      value : 2.48686;
       when : "A&!B";
     }
     leakage_power () {
-      value : 0.053337;
+      value : 3.69974;
       when : "A&B";
     }
     pg_pin (VDD) {

@@ -58,37 +58,37 @@ library (kadelo_tt_1p20V_125C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 6879.93;
+    cell_leakage_power : 6952.21;
     leakage_power () {
       value : 2941.06;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 5022.76;
+      value : 5053.85;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 5012.92;
+      value : 5033.83;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 6024.32;
+      value : 6076.33;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 6297.11;
+      value : 6389.7;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 9583.28;
+      value : 9706.93;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 9572.95;
+      value : 9686.42;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 10585;
+      value : 10729.6;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_tt_1p20V_125C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 2405.77;
+    cell_leakage_power : 2425.82;
     leakage_power () {
       value : 1339.22;
       when : "!A";
     }
     leakage_power () {
-      value : 3472.32;
+      value : 3512.41;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_tt_1p20V_125C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 2462.87;
+    cell_leakage_power : 2492.58;
     leakage_power () {
       value : 363.35;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 1339.18;
+      value : 1377.82;
       when : "!A&B";
     }
     leakage_power () {
-      value : 1204.4;
+      value : 1204.41;
       when : "A&!B";
     }
     leakage_power () {
-      value : 6944.56;
+      value : 7024.73;
       when : "A&B";
     }
     pg_pin (VDD) {

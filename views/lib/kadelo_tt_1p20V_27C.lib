@@ -58,37 +58,37 @@ library (kadelo_tt_1p20V_27C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 152.963;
+    cell_leakage_power : 197.227;
     leakage_power () {
       value : 98.8603;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 144.031;
+      value : 162.751;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 137.752;
+      value : 150.33;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 165.136;
+      value : 196.434;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 113.487;
+      value : 170.728;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 183.204;
+      value : 259.151;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 176.923;
+      value : 246.728;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 204.308;
+      value : 292.834;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_tt_1p20V_27C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 49.674;
+    cell_leakage_power : 62.0572;
     leakage_power () {
       value : 39.7019;
       when : "!A";
     }
     leakage_power () {
-      value : 59.6461;
+      value : 84.4126;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_tt_1p20V_27C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 59.5532;
+    cell_leakage_power : 77.9375;
     leakage_power () {
       value : 41.9396;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 39.7019;
+      value : 63.7051;
       when : "!A&B";
     }
     leakage_power () {
-      value : 37.2788;
+      value : 37.2802;
       when : "A&!B";
     }
     leakage_power () {
-      value : 119.292;
+      value : 168.825;
       when : "A&B";
     }
     pg_pin (VDD) {

@@ -58,37 +58,37 @@ library (kadelo_tt_1p20V_m40C) {
   }
   cell (DLYP_X1) {
     area : 34.0704;
-    cell_leakage_power : 27.3833;
+    cell_leakage_power : 55.5009;
     leakage_power () {
       value : 38.1362;
       when : "!A&!B0&!B1";
     }
     leakage_power () {
-      value : 43.0688;
+      value : 54.8306;
       when : "!A&!B0&B1";
     }
     leakage_power () {
-      value : 38.8866;
+      value : 46.783;
       when : "!A&B0&!B1";
     }
     leakage_power () {
-      value : 43.5079;
+      value : 63.1661;
       when : "!A&B0&B1";
     }
     leakage_power () {
-      value : 10.6722;
+      value : 47.2541;
       when : "A&!B0&!B1";
     }
     leakage_power () {
-      value : 16.1794;
+      value : 64.5166;
       when : "A&!B0&B1";
     }
     leakage_power () {
-      value : 11.997;
+      value : 56.4689;
       when : "A&B0&!B1";
     }
     leakage_power () {
-      value : 16.6183;
+      value : 72.8519;
       when : "A&B0&B1";
     }
     pg_pin (VDD) {
@@ -627,13 +627,13 @@ library (kadelo_tt_1p20V_m40C) {
   }
   cell (INV_X1) {
     area : 10.4832;
-    cell_leakage_power : 7.21131;
+    cell_leakage_power : 15.1219;
     leakage_power () {
       value : 13.1591;
       when : "!A";
     }
     leakage_power () {
-      value : 1.26354;
+      value : 17.0848;
       when : "A";
     }
     pg_pin (VDD) {
@@ -773,21 +773,21 @@ library (kadelo_tt_1p20V_m40C) {
   }
   cell (NAND2_X1) {
     area : 13.104;
-    cell_leakage_power : 13.5025;
+    cell_leakage_power : 25.2613;
     leakage_power () {
       value : 25.3588;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 13.1591;
+      value : 28.5509;
       when : "!A&B";
     }
     leakage_power () {
-      value : 12.9649;
+      value : 12.9656;
       when : "A&!B";
     }
     leakage_power () {
-      value : 2.52709;
+      value : 34.1699;
       when : "A&B";
     }
     pg_pin (VDD) {

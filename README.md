@@ -42,8 +42,8 @@ Hdl21 7.0.0 has no CDL writer, and its SPICE netlister calls each device as a su
 | delay, slew | a straight ramp on the input, delays at 50 % of VDD, slews from 20 % to 80 % with a derate of 1 |
 | table axes | input slews 0.01 to 0.64 ns, loads 1 to 64 fF times the drive in `cells/CELL/logic.yaml` |
 | pin capacitance | charge into the pin over the swing, for the rising and the falling ramp, at 0.08 ns and 8 fF |
-| leakage | VDD current in every input state (`when` in Liberty), and their mean for the cell |
-| internal energy | VDD energy from an edge until the next one, less leakage and, where the output rises, the load's C V^2 |
+| leakage | power from VDD and from the sources of the high inputs, whose gates leak into them, in every input state (`when` in Liberty), and their mean for the cell |
+| internal energy | VDD energy from an edge until the next one, less VDD's leakage and, where the output rises, the load's C V^2 |
 
 The energy of a falling output can be negative. INV_X1's fall_power at 0.08 ns and 8 fF is -0.587 fJ at the typical corner, because the rising input pushes charge back into VDD through the gate and wiring capacitance between them. A unit test takes rise_power and fall_power at that point again from a plain transient of one rising and one falling input, integrated from its waveforms, and holds them to 5 % and 0.1 fJ (4.365 against 4.372 fJ, and -0.587 against -0.587 fJ, with the Liberty of commit a563306).
 

@@ -10,7 +10,6 @@ import queue
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import yaml
@@ -56,30 +55,11 @@ class CharacterisationError(spice.SpiceError):
     """A job that failed, with its cell, arc and corner named."""
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+Corner = spice.Corner
 
 
 def corners(limits=LIMITS):
-    """The corners of a limits file, in its order."""
-    path = Path(limits)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BuildError(f"the corners of {path} can't be read: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise BuildError(f"a corner of {path} has no {missing[0]}: {entry}")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    if not found:
-        raise BuildError(f"{path} names no corner")
-    return found
+    return spice.corners(limits)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -304,13 +284,24 @@ def arc_deck(job, cell, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def pin_state(cell, pin):
-    """The levels of the other inputs while pin's capacitance is taken: those of its first arc,
-    so that its output switches, or all low for a code pin."""
+def state(levels, inputs):
+    """The name of an input state, such as "010" over the inputs in port order, or "-" for none."""
+    return "".join(str(levels.get(pin, 0)) for pin in inputs) or "-"
+
+
+def states(cell):
+    """Every input state as {pin: level}, in the order the pins job runs them."""
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def ramp_levels(cell, pin):
+    """The levels of every input while pin is ramped for its capacitance: the other inputs as
+    its first arc holds them, so that its output switches, and otherwise low (a code pin)."""
+    levels = {other: 0 for other in cell.inputs}
     for arc in arcs(cell.logic, cell.inputs):
         if arc.pin == pin:
-            return dict(arc.side) | dict(arc.when)
-    return {}
+            return levels | dict(arc.side) | dict(arc.when)
+    return levels
 
 
 def pins_deck(job, cell, pdk_root):
@@ -327,18 +318,15 @@ def pins_deck(job, cell, pdk_root):
         return [f"alter @v{pin.lower()}[pulse] = [ {levels[pin] * vdd:g} {levels[pin] * vdd:g} 0 1p 1p 1n 2n ]"
                 for pin in cell.inputs]
 
-    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
-        levels = dict(zip(cell.inputs, bits))
-        state = "".join(str(bit) for bit in bits) or "-"
-        # the inputs' own sources count too, because a high gate leaks into its driver
-        inputs = [f"let input{index} = i(v{pin.lower()})" for index, pin in enumerate(cell.inputs)]
-        echoed = " ".join(f"$&input{index}" for index in range(len(cell.inputs)))
-        lines += [*hold(levels), "op", "let supply = i(vdd)", *inputs, f"echo leak {state} $&supply {echoed}".rstrip(),
-                  "destroy all"]
+    # the inputs' own sources count too, because a high gate leaks into its driver
+    inputs = [f"let input{index} = i(v{pin.lower()})" for index, pin in enumerate(cell.inputs)]
+    echoed = "".join(f" $&input{index}" for index in range(len(cell.inputs)))
+    for levels in states(cell):
+        lines += [*hold(levels), "op", "let supply = i(vdd)", *inputs,
+                  f"echo leak {state(levels, cell.inputs)} $&supply{echoed}", "destroy all"]
 
     for pin in cell.inputs:
-        levels = {other: 0 for other in cell.inputs} | pin_state(cell, pin)
-        lines += [*hold(levels), f"set slew = {PIN_SLEW_NS:g}n", f"set load = {PIN_LOAD_FF:g}f",
+        lines += [*hold(ramp_levels(cell, pin)), f"set slew = {PIN_SLEW_NS:g}n", f"set load = {PIN_LOAD_FF:g}f",
                   *edge_lines(vdd, pin, cell.logic.drive),
                   f"meas tran c1 integ i(v{pin.lower()}) from=0 to=$&t2",
                   f"meas tran c2 integ i(v{pin.lower()}) from=$&t2 to=$&tstop",
@@ -351,9 +339,6 @@ def pins_deck(job, cell, pdk_root):
 
 
 # runs
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 def numbers(words, count, job, what):
     """count numbers from the words of a result line, or the job's error naming what is missing."""
@@ -396,14 +381,13 @@ def read_arc(log, job, cell):
 def read_pins(log, job, cell):
     """The currents of the VDD source and of each input's source in each input state, and each
     input's charges: ({state: [VDD, inputs...] in A}, {pin: values})."""
-    states = ["".join(str(bit) for bit in bits) or "-"
-              for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    names = [state(levels, cell.inputs) for levels in states(cell)]
     leaks = result_lines(log, job, "leak")
-    if [words[:1] for words in leaks] != [[state] for state in states]:
+    if [words[:1] for words in leaks] != [[name] for name in names]:
         raise CharacterisationError(f"{job.where}: ngspice gave the leakage of {len(leaks)} of the "
-                                    f"{len(states)} input states")
-    leakage = {state: numbers(words[1:], 1 + len(cell.inputs), job, f"the leakage in state {state}")
-               for state, words in zip(states, leaks)}
+                                    f"{len(names)} input states")
+    leakage = {name: numbers(words[1:], 1 + len(cell.inputs), job, f"the leakage in state {name}")
+               for name, words in zip(names, leaks)}
     pins = result_lines(log, job, "pin")
     if [words[:1] for words in pins] != [[pin] for pin in cell.inputs]:
         raise CharacterisationError(f"{job.where}: ngspice gave the charge of {len(pins)} of the "
@@ -433,13 +417,11 @@ def run_job(job, cell, pdk_root, folders, ngspice="ngspice", times=None):
 
 
 def jobs_of(cell, corners):
-    found = []
-    for corner in corners:
-        if cell.logic is None:
-            continue
-        found.append(Job(cell.name, corner))
-        found += [Job(cell.name, corner, arc) for arc in arcs(cell.logic, cell.inputs)]
-    return found
+    """The pins job and one job for each arc, at every corner; none for a cell with no logic."""
+    if cell.logic is None:
+        return []
+    cell_arcs = arcs(cell.logic, cell.inputs)
+    return [job for corner in corners for job in (Job(cell.name, corner), *(Job(cell.name, corner, arc) for arc in cell_arcs))]
 
 
 def characterise(cells, corners, workers, pdk_root, runs=RUNS_DIR, ngspice="ngspice"):

@@ -44,10 +44,6 @@ def sdf_cond(levels):
     return EscapedString(" && ".join(f"{pin}==1'b{level}" for pin, level in levels))
 
 
-def state_name(cell, bits):
-    return "".join(str(bit) for bit in bits) or "-"
-
-
 def supply_w(currents, vdd):
     """Power drawn from VDD, whose source current is negative when it supplies."""
     return -currents[0] * vdd
@@ -67,9 +63,8 @@ def arc_tables(cell, arc, points, leakage, vdd):
     the load's C V^2.
     """
     high = {**dict(arc.side), **dict(arc.when), arc.pin: 1}
-    low = {**high, arc.pin: 0}
-    leak_high = supply_w(leakage[state_name(cell, [high.get(pin, 0) for pin in cell.inputs])], vdd)
-    leak_low = supply_w(leakage[state_name(cell, [low.get(pin, 0) for pin in cell.inputs])], vdd)
+    leak_high = supply_w(leakage[ch.state(high, cell.inputs)], vdd)
+    leak_low = supply_w(leakage[ch.state(high | {arc.pin: 0}, cell.inputs)], vdd)
 
     tables = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                     "rise_power", "fall_power")}
@@ -107,9 +102,8 @@ def input_pin(cell, pin, charges, leakage, vdd, is_code):
     groups = []
     if is_code:
         # a code pin switches no output, so its energy stands on the pin itself
-        levels = {other: 0 for other in cell.inputs} | ch.pin_state(cell, pin)
-        high = state_name(cell, [1 if other == pin else levels[other] for other in cell.inputs])
-        low = state_name(cell, [0 if other == pin else levels[other] for other in cell.inputs])
+        levels = ch.ramp_levels(cell, pin)
+        high, low = ch.state(levels | {pin: 1}, cell.inputs), ch.state(levels | {pin: 0}, cell.inputs)
         energy_rise = -q1 * vdd - supply_w(leakage[high], vdd) * t2
         energy_fall = -q2 * vdd - supply_w(leakage[low], vdd) * (stop - t2)
         groups.append(Group("internal_power", [], [], [scalar("rise_power", energy_rise / PJ),

@@ -26,14 +26,9 @@ INPUTS = ("kadelo/__init__.py", "cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netl
           "cells/DLYP_X1/stick.yaml", "kadelo/stick.py", "kadelo/layout.py", "kadelo/template.py")
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: int
+Corner = spice.Corner
 
-
+# study corners
 CORNERS = (
     Corner("tt_1p20V_m40C", "tt", 1.20, -40),
     Corner("tt_1p20V_27C", "tt", 1.20, 27),

@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import tomllib
 from pathlib import Path
 
 from kadelo import ROOT, BuildError, run_logged
@@ -11,6 +12,32 @@ EXTRACTED_DIR = ROOT / "build" / "extracted"
 
 class SpiceError(BuildError):
     """A run or a result that can't be used, with the run named."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits):
+    """The corners of a limits file of the specification, in its order."""
+    path = Path(limits)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BuildError(f"the corners of {path} can't be read: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise BuildError(f"a corner of {path} has no {missing[0]}: {entry}")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+    if not found:
+        raise BuildError(f"{path} names no corner")
+    return found
 
 
 def spiceinit(pdk_root):

@@ -19,28 +19,6 @@ temp = 27
 
 # corners and logic
 
-def test_corners_in_their_order(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(LIMITS + LIMITS.split("\n", 1)[1].replace("tt_1p20V_27C", "ss_1p08V_125C")
-                    .replace('"tt"', '"ss"').replace("1.2", "1.08").replace("27", "125"))
-    assert [corner.name for corner in ch.corners(path)] == ["tt_1p20V_27C", "ss_1p08V_125C"]
-    assert ch.corners(path)[1] == ch.Corner("ss_1p08V_125C", "ss", 1.08, 125.0)
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "can't be read"),
-    ("kind = \n", "can't be read"),
-    ('kind = "cells"\n', "names no corner"),
-    (LIMITS.replace("temp = 27\n", ""), "has no temp"),
-])
-def test_corners_refused(tmp_path, text, message):
-    path = tmp_path / "limits.toml"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(BuildError, match=message):
-        ch.corners(path)
-
-
 def test_ci_corners_are_the_six_of_the_lock():
     names = [corner.name for corner in ch.corners()]
     assert names == ["tt_1p20V_m40C", "tt_1p20V_27C", "tt_1p20V_125C",

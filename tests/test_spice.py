@@ -136,3 +136,36 @@ def test_extreme_window():
 def test_run_past_its_time_out(tmp_path, fake_ngspice):
     with pytest.raises(spice.SpiceError, match="here: ngspice ran past 1 s and was stopped"):
         spice.run(tmp_path / "run", "* deck\n", "* init\n", "here", ngspice=fake_ngspice("sleep 30"), timeout=1)
+
+
+# corners of a limits file
+
+LIMITS = """kind = "cells"
+[[corner]]
+name = "tt_1p20V_27C"
+process = "tt"
+vdd = 1.2
+temp = 27
+"""
+
+
+def test_corners_in_their_order(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS + LIMITS.split("\n", 1)[1].replace("tt_1p20V_27C", "ss_1p08V_125C")
+                    .replace('"tt"', '"ss"').replace("1.2", "1.08").replace("27", "125"))
+    assert [corner.name for corner in spice.corners(path)] == ["tt_1p20V_27C", "ss_1p08V_125C"]
+    assert spice.corners(path)[1] == spice.Corner("ss_1p08V_125C", "ss", 1.08, 125.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "can't be read"),
+    ("kind = \n", "can't be read"),
+    ('kind = "cells"\n', "names no corner"),
+    (LIMITS.replace("temp = 27\n", ""), "has no temp"),
+])
+def test_corners_refused(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.BuildError, match=message):
+        spice.corners(path)

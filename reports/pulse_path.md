@@ -15,8 +15,8 @@ Written by kadelo/pulsepath.py (make pulse-path) from these inputs, with the kit
 | kadelo/devices.py | 75fc98552af104a9 |
 | kadelo/netlist.py | 0dec9d3fb841e030 |
 | kadelo/cdl.py | 153f0fa9bf7be783 |
-| kadelo/pulsepath.py | b32c85b1b17ed786 |
-| kadelo/spice.py | 6095a78f72da533e |
+| kadelo/pulsepath.py | 85c1a835599baeb2 |
+| kadelo/spice.py | bd408fe083f6f06f |
 | cells/DLYP_X1/stick.yaml | 593efcf512416738 |
 | kadelo/stick.py | ab6e9eb5573bc22a |
 | kadelo/layout.py | c09197a249ca44a5 |

@@ -19,10 +19,10 @@ LOGIC := $(wildcard cells/*/logic.yaml)
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef extract lib verilog views test unit signoff probe area ring-lvs pulse-path pictures clean
+.PHONY: all cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs pulse-path pictures clean
 .DELETE_ON_ERROR:
 
-all: cdl gds lef lib verilog
+all: cdl gds lef lib verilog datasheets bench-cells
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -70,6 +70,37 @@ build/verilog.stamp: build/lib.stamp kadelo/verilog.py kadelo/liberty.py
 lib: build/lib.stamp
 verilog: build/verilog.stamp
 
+# the order of DLYP_X1's codes in every Liberty file, and its Verilog model against the typical one
+build/reports/codeorder.md: build/verilog.stamp kadelo/codeorder.py kadelo/verilog.py kadelo/liberty.py $(VENV)/.installed
+	$(PY) -m kadelo.codeorder
+
+codeorder: build/reports/codeorder.md
+
+DATASHEETS := build/datasheets/DLYP_X1.md
+
+build/datasheets/%.md: build/lib.stamp build/lef/%.lef signoff/kadelo.limits.toml kadelo/datasheet.py \
+		kadelo/codeorder.py kadelo/verilog.py kadelo/liberty.py kadelo/characterise.py kadelo/template.py $(VENV)/.installed
+	$(PY) -m kadelo.datasheet $*
+
+datasheets: $(DATASHEETS)
+
+# INV_X1 and NAND2_X1 beside the kit's inverter and NAND2 at the typical corner,
+# with its own ngspice runs in build/kitcompare/
+build/reports/kit_comparison.md: build/lib.stamp build/lef/INV_X1.lef build/lef/NAND2_X1.lef kadelo/kitcompare.py \
+		kadelo/liberty.py kadelo/spice.py $(VENV)/.installed
+	$(PY) -m kadelo.kitcompare
+
+kit-comparison: build/reports/kit_comparison.md
+
+# schematic stand-ins for the path cells that the benches load the chain with and that are
+# not drawn yet, with the path study's driver
+build/benches/cells.sp: kadelo/benchcells.py kadelo/pulsepath.py kadelo/netlist.py kadelo/cdl.py kadelo/devices.py \
+		$(wildcard cells/*/netlist.py cells/*/stick.yaml) $(wildcard studies/pulse_path/cells/*/netlist.py) \
+		$(HDL21_VENV)/.installed
+	$(HDL21_PY) -m kadelo.benchcells $@
+
+bench-cells: build/benches/cells.sp
+
 doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
 	$(PY) -m kadelo.picture $* $< $@
 
@@ -104,24 +135,25 @@ pulse-path: $(HDL21_VENV)/.installed build/gds/DLYP_X1.gds build/cdl/DLYP_X1.cdl
 	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md
 
 # copy the built views and reports over the committed ones, for a commit
-views: all probe area
-	mkdir -p views/cdl views/lef views/lib views/verilog reports
+views: all probe area codeorder kit-comparison
+	mkdir -p views/cdl views/lef views/lib views/verilog reports doc/datasheets
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
-	cp build/probe/template_probe.md build/reports/area.md reports/
+	cp build/probe/template_probe.md build/reports/area.md build/reports/codeorder.md build/reports/kit_comparison.md reports/
+	cp $(DATASHEETS) doc/datasheets/
 
-test: unit probe ring-lvs signoff
+test: unit probe ring-lvs codeorder signoff
 
-build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/*) $(CDL) $(GDS) $(LEF) build/lib.stamp \
+build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/* benches/*.sp) $(CDL) $(GDS) $(LEF) build/lib.stamp \
 		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	touch $@
 
 unit: build/unit.passed
 
-signoff: all probe area
+signoff: all probe area codeorder kit-comparison
 	signoff run signoff/kadelo.toml
 
 clean:

@@ -51,8 +51,9 @@ Findings of the plan's review
        (NMOS) and 0.45 um (PMOS) let a B0 finger widened to the full row
        outgrow both B1 fingers. Two fault entries, the first on the chain's
        order (D-2).
-     - faults dlyp_b0_finger and dlyp_b0_finger_liberty with their bench run
-       (step 1, part 6)
+     - faults dlyp_b0_finger (spec row code_order_chain) and
+       dlyp_b0_finger_liberty (``make codeorder``) in CI's signoff run, with
+       the bench run below
    * - R1-4, R2-4
      - LVS does not see an open ring: with a post and a middle bar of a ring
        removed, the other bars still tie the well.
@@ -229,12 +230,11 @@ Findings of the review of the changed delay cell
        (reports/pulse_path.md, section "B0 NMOS finger at 0.98 um"), puts
        codes 01 and 10 out of order in the whole chain after a rising din at
        ss 1.08 V 125 C (0.30 ps), but at tt 1.20 V 125 C (0.03 ps) and
-       fs 1.20 V 125 C (0.52 ps) they only come closer. doc/pulse_path.rst
-       lists every corner, and an exploratory run on the extracted cell that
-       swaps at tt 125 C too. The middle stage's step between them stays at
-       0.43 ps or more.
-     - open: ``kadelo:spec:code_order_chain`` and ``fault:dlyp_b0_finger``
-       until the dlyp_codes bench and the fault land (step 1, part 6)
+       fs 1.20 V 125 C (0.52 ps) they only come closer. On the extracted
+       cell the dlyp_codes bench swaps them at tt 125 C and at every ss
+       temperature (the run below).
+     - spec row code_order_chain at the six CI corners and fault
+       dlyp_b0_finger, which fails it, in CI's signoff run
    * - D-3
      - The slowest code 11 is at ss 27 C rather than at ss -40 C, so a sizing
        tuned at -40 C can pass there and fail at 27 C.
@@ -246,3 +246,51 @@ Findings of the review of the changed delay cell
        210.3 ps with the drawn DLYP_X1), as the finding says.
      - the pre-emphasis path study (``make pulse-path``, reports/pulse_path.md);
        spec row pulse_width_fastest at all six CI corners (step 2)
+
+The planted B0 finger on the extracted chain
+--------------------------------------------
+
+Before the fault entries landed, the dlyp_codes bench was run on a copy of the
+project with tests/faults/dlyp_b0_finger.patch applied and DLYP_X1's CDL, GDS
+and LEF built again (``signoff sim signoff/kadelo.toml dlyp_codes --samples 0``,
+RUN_NAMED). The chain is extracted by signoff from the drawn cell. The table
+gives the whole chain's delay of code 01 less that of code 10 after a rising
+input, so a negative figure means that the two codes changed places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shipped (ps)
+     - Planted (ps)
+     - Codes 01 and 10
+   * - tt_1p20V_m40C
+     - 11.74
+     - 0.23
+     - closer
+   * - tt_1p20V_27C
+     - 12.01
+     - 0.19
+     - closer
+   * - tt_1p20V_125C
+     - 12.62
+     - -0.17
+     - swap
+   * - ss_1p08V_m40C
+     - 19.10
+     - -0.33
+     - swap
+   * - ss_1p08V_27C
+     - 19.09
+     - -0.14
+     - swap
+   * - ss_1p08V_125C
+     - 19.15
+     - -0.51
+     - swap
+
+The codes swap at both 125 C corners and at every ss temperature, and at
+tt -40 C and tt 27 C they only come closer, so the fault fails
+code_order_chain at four of the six CI corners. After a falling input they
+stay 5.9 to 9.4 ps apart, and the middle stage's least step falls to 0.39 ps
+(tt 125 C) without changing sign.

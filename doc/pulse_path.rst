@@ -803,8 +803,9 @@ widened finger (drawn by the generator, extracted by ``signoff extract``, at
 all ten corners, not kept) put codes 01 and 10 out of order at tt 125 C
 (0.16 ps), at every ss temperature (0.14 to 0.67 ps) and at sf -40 C, and
 brought them to 0.13 to 0.26 ps at tt -40 C, tt 27 C, ff -40 C and fs 125 C.
-The fault's own run on the extracted cell comes with the fault (step 1,
-part 6).
+The fault's own run, the dlyp_codes bench on the extracted cell at the six CI
+corners, swaps them at tt 125 C and at every ss temperature (section "The
+planted B0 finger on the extracted chain" of doc/design_review.rst).
 
 One-UI bits at ss
 -----------------

@@ -7,7 +7,6 @@ import itertools
 import math
 import os
 import queue
-import re
 import sys
 import time
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import yaml
 from liberty.types import parse_boolean_function
 
-from kadelo import CELLS_DIR, ROOT, BuildError, library, spice
+from kadelo import CELLS_DIR, ROOT, BuildError, lef, library, spice
 
 LIMITS = ROOT / "signoff" / "kadelo.limits.toml"
 LEF_DIR = ROOT / "build" / "lef"
@@ -178,13 +177,7 @@ class Cell:
 
 def lef_area(cell, folder=LEF_DIR):
     """The cell's area in um2 from the SIZE of its LEF."""
-    path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise BuildError(f"{cell}: no LEF at {path}; run make lef")
-    sizes = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.MULTILINE)
-    if len(sizes) != 1:
-        raise BuildError(f"{cell}: {path} must give exactly one SIZE")
-    width, height = (float(number) for number in sizes[0])
+    width, height = lef.size(Path(folder) / f"{cell}.lef", cell)
     return round(width * height, 4)
 
 

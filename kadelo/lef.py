@@ -1,6 +1,7 @@
 """LEF writer: reads a cell's GDS and CDL and writes its abstract, and the site."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -35,6 +36,27 @@ def shapes(region):
 def site():
     return (f"# written by kadelo/lef.py (make lef) from kadelo/template.py\n{HEADER}\n"
             f"SITE {t.SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {t.SITE_WIDTH:g} BY {t.HEIGHT:g} ;\nEND {t.SITE}\n\nEND LIBRARY\n")
+
+
+def size(path, macro):
+    """A macro's width and height in um from its LEF SIZE."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{macro}: no LEF at {path}")
+    found = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
+                      path.read_text(errors="replace"), re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BuildError(f"{macro}: {path} holds no MACRO {macro}")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), re.MULTILINE)
+    try:
+        if len(sizes) != 1:
+            raise ValueError
+        width, height = (float(value) for value in sizes[0])
+    except ValueError:
+        raise BuildError(f"{macro}: {path} must give exactly one SIZE w BY h ;") from None
+    if width <= 0 or height <= 0:
+        raise BuildError(f"{macro}: {path} gives a SIZE that is not positive")
+    return width, height
 
 
 def macro(cell, gds, cdl_path):

@@ -141,7 +141,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         for path in write(ROOT / args.lib, ROOT / args.out):
-            print(f"wrote {path.relative_to(ROOT)}")
+            print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     except BuildError as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

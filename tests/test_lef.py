@@ -51,3 +51,27 @@ def test_missing_gds(tmp_path, cases):
 
 def test_site():
     assert "SITE KadeloSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 5.46 ;" in lef.site()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no LEF at"),
+    ("", "holds no MACRO INV_X1"),
+    ("MACRO OTHER\n  SIZE 1 BY 1 ;\nEND OTHER\n", "holds no MACRO INV_X1"),
+    ("MACRO INV_X1\n  SIZE 1.92 BY ;\nEND INV_X1\n", "must give exactly one SIZE"),
+    ("MACRO INV_X1\n  SIZE 1.92 BY 5.46 ;\n  SIZE 1.92 BY 5.46 ;\nEND INV_X1\n", "must give exactly one SIZE"),
+    ("MACRO INV_X1\n  SIZE 0 BY 5.46 ;\nEND INV_X1\n", "not positive"),
+])
+def test_size_refused(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "INV_X1.lef").write_text(text)
+    with pytest.raises(BuildError, match=message):
+        lef.size(tmp_path / "INV_X1.lef", "INV_X1")
+
+
+
+
+def test_size_of_one_macro_among_many(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text("MACRO A_X1\n  SIZE 1.44 BY 3.78 ;\nEND A_X1\nMACRO INV_X1\n  SIZE 1.92 BY 5.46 ;\nEND INV_X1\n")
+    assert lef.size(path, "INV_X1") == (1.92, 5.46)
+    assert lef.size(path, "A_X1") == (1.44, 3.78)

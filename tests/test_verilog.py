@@ -176,3 +176,9 @@ def test_write_from_a_liberty_without_cells(tmp_path, text):
     (tmp_path / "empty.lib").write_text(text)
     with pytest.raises(BuildError):
         verilog.write(tmp_path / "empty.lib", tmp_path / "verilog")
+
+
+def test_main_writes_outside_the_project(cases, tmp_path, capsys):
+    assert verilog.main(["--lib", str(cases / "verilog" / "specify.lib"), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "INV_X1.v").is_file()
+    assert f"wrote {tmp_path / 'INV_X1.v'}" in capsys.readouterr().out

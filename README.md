@@ -51,6 +51,20 @@ Each cell's logic is given in `cells/CELL/logic.yaml`: the function of each outp
 
 TAP and FILL1 hold no transistor and have no logic, so they have no Verilog model and no arcs, and Liberty gives them an area only. Signoff's logic and arcs checks take the `rails` bench in their place (benches/rails.sp), whose rows tap_rails and fill_rails hold the DC current between VDD and VSS of each cell under 1 pA at every corner. Note that a short between the rails never reaches the bench, because signoff refuses to extract a cell whose VDD and VSS are one net, and its lvs check fails it. A TAP drawn with its rails joined on a copy of the project gave exactly that, so the rows have no planted case yet (signoff/pending).
 
+## Code order
+
+DLYP_X1's four codes must keep their delays in order, code 00 slowest and code 11 fastest, for both output edges at every corner. Three independent checks hold them there.
+
+The `dlyp_codes` bench (benches/dlyp_codes.sp) runs three extracted DLYP_X1 in a chain, driven and loaded as in the pre-emphasis path study: the study's INV_X2 drives din, the chain output drives the B inputs of NAND2_X2 and NOR2_X2 beside din on their A inputs, each gate drives its 20 fF port through a BUF_X2, and every net carries the study's wire load. NAND2_X2, NOR2_X2 and BUF_X2 are not drawn yet, so `make bench-cells` writes their schematic netlists, with the driver, to build/benches/cells.sp, which the bench includes. A cell drops out of that file once it is drawn, and signoff then supplies its extracted netlist. The bench runs the four codes one after another in the same mismatch sample and prints the least step between neighbouring codes of the middle stage over both output edges (`step_min_ps`, rows code_order and code_order_mismatch, at least 1.0 ps) and of the whole chain after each input edge (`chain_step_min_ps`, row code_order_chain, above 0). In a run of `signoff sim signoff/kadelo.toml dlyp_codes` at the six CI corners, its code-00 and code-11 chain delays after a rising input and both least steps agree with the path study's extracted run (reports/pulse_path.md) to 0.05 ps, and over the 30 mismatch samples at tt 27 C the least middle step was 1.81 ps.
+
+`make codeorder` (kadelo/codeorder.py) reads every Liberty file through liberty-parser and checks that at every table point the four code delays are strictly ordered for both edges, and that each delay of the DLYP_X1 Verilog model equals the typical Liberty's at its stated point. It writes reports/codeorder.md with the least step of each file. At the smallest load of a table the cell's own capacitance squeezes the steps, so the check asks only for a step above 0 ps, and the 1.0 ps limit belongs to the bench at the chain's real load. doc/datasheets/DLYP_X1.md (`make datasheets`) gives each code's delay at every corner beside the reference paper's figures.
+
+Three planted faults prove the checks. dlyp_a_b1_swap trades A and B1 in DLYP_X1's netlist and stick, and signoff's logic check must fail it. dlyp_b0_finger widens the B0 NMOS footer finger to 0.98 um, past both B1 fingers, so that codes 01 and 10 change places in the chain after a rising input, and the row code_order_chain must fail. dlyp_b0_finger_liberty characterises the same cell again, and `make codeorder` must fail. doc/design_review.rst records the bench run on the patched cell that shows the swap.
+
+The `inverter` bench (benches/inverter.sp) sweeps INV_X1's input and prints the switching threshold as a share of VDD (`vm_ratio`, row inv_threshold, 0.45 to 0.55).
+
+`make kit-comparison` sets INV_X1 and NAND2_X1 beside the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the typical corner, in area, delay and slew at the kit's table points, input capacitance and leakage (reports/kit_comparison.md). It runs ngspice itself at one point of each kind of figure that signoff does not simulate again, and fails when a figure strays from its second simulation.
+
 ## Cells
 
 | Cell | Sites | Area (um2) | Function |

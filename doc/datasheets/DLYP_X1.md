@@ -1,0 +1,38 @@
+Written by `make datasheets` (python -m kadelo.datasheet DLYP_X1) from build/lib/kadelo_tt_1p20V_m40C.lib, build/lib/kadelo_tt_1p20V_27C.lib, build/lib/kadelo_tt_1p20V_125C.lib, build/lib/kadelo_ss_1p08V_m40C.lib, build/lib/kadelo_ss_1p08V_27C.lib, build/lib/kadelo_ss_1p08V_125C.lib and build/lef/DLYP_X1.lef; rebuilt, not edited.
+
+# DLYP_X1
+
+DLYP_X1 is a programmable delay inverter (Y = !A). The code pins B1 and B0 set the delay from A to Y. The codes are binary weighted, with B0 switching one unit of the cell's code branch and B1 two, so code 00 (B1 B0) is the slowest and code 11 the fastest. The code pins are static. They are set between frames and never switch Y. Liberty therefore gives them no timing arc, only their capacitance.
+
+| Pin | Direction | Capacitance (fF) | Function |
+| --- | --- | ---: | --- |
+| A | input | 7.14 | data input |
+| B0 | input | 2.60 | code bit, weight 1, static |
+| B1 | input | 3.88 | code bit, weight 2, static |
+| Y | output | | Y = !A, delayed by the code |
+| VDD | inout | | power supply |
+| VSS | inout | | ground |
+
+Capacitances are those of the typical corner (tt_1p20V_27C). The cell is 6.24 um wide and 5.46 um tall, 13 sites of 0.48 um, with an area of 34.07 um2.
+
+## Delay
+
+The table gives the cell_rise and cell_fall from A to Y of each code in ps, at 0.08 ns input slew and 8 fF load, as `make lib` (python -m kadelo.characterise) wrote them into the Liberty file of each corner. The least step is the smallest difference between neighbouring codes at that point, over both edges.
+
+| Corner | 00 rise | 01 rise | 10 rise | 11 rise | 00 fall | 01 fall | 10 fall | 11 fall | Least step |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
+| tt_1p20V_m40C | 66.6 | 59.1 | 56.2 | 54.7 | 63.6 | 55.7 | 53.1 | 51.9 | 1.24 (fall, 10 > 11) |
+| tt_1p20V_27C | 66.8 | 58.9 | 55.8 | 54.1 | 62.0 | 53.7 | 51.0 | 49.7 | 1.35 (fall, 10 > 11) |
+| tt_1p20V_125C | 65.3 | 56.7 | 53.4 | 51.7 | 61.4 | 52.6 | 49.7 | 48.3 | 1.45 (fall, 10 > 11) |
+| ss_1p08V_m40C | 89.6 | 80.8 | 77.0 | 75.0 | 84.7 | 74.9 | 71.7 | 70.1 | 1.64 (fall, 10 > 11) |
+| ss_1p08V_27C | 89.6 | 80.5 | 76.6 | 74.5 | 82.2 | 72.6 | 69.5 | 67.9 | 1.60 (fall, 10 > 11) |
+| ss_1p08V_125C | 86.3 | 76.9 | 73.0 | 71.0 | 80.6 | 70.7 | 67.5 | 65.7 | 1.74 (fall, 10 > 11) |
+
+The reference paper (Fu et al., "Monolithic Low-Power 6-Gb/s Optical Transmitter for a Silicon HBT-Based Carrier Injection Electroabsorption Modulator") gives these figures for its own delay cell and pulses.
+
+| Reference figure | Value (ps) | Section |
+| --- | --- | --- |
+| Delay settings | 27, 30 and 38 | III-B |
+| Peaking durations | 80 and 115 | IV |
+
+They come from another design, in a 130 nm SiGe BiCMOS process, and from another load. They are shown for comparison only and are no pass marks for DLYP_X1.

@@ -252,8 +252,10 @@ The planted B0 finger on the extracted chain
 
 Before the fault entries landed, the dlyp_codes bench was run on a copy of the
 project with tests/faults/dlyp_b0_finger.patch applied and DLYP_X1's CDL, GDS
-and LEF built again (``signoff sim signoff/kadelo.toml dlyp_codes --samples 0``,
-RUN_NAMED). The chain is extracted by signoff from the drawn cell. The table
+and LEF built again (``signoff sim signoff/kadelo.toml dlyp_codes --samples 0``
+on commit 9d9699b). The shipped figures come from the same bench in the signoff
+run of ``make test`` on that commit. The chain is extracted by signoff from the
+drawn cell. The table
 gives the whole chain's delay of code 01 less that of code 10 after a rising
 input, so a negative figure means that the two codes changed places.
 

@@ -28,6 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is sig
 | LEF | `kadelo/lef.py` from the GDS and the CDL | `build/lef/CELL.lef`, `build/lef/kadelo_site.lef` | `views/lef/` |
 | Liberty | `kadelo/characterise.py` and `kadelo/liberty.py` from the netlists of `signoff extract` | `build/lib/kadelo_CORNER.lib` | `views/lib/` |
 | Verilog | `kadelo/verilog.py` from the typical Liberty | `build/verilog/CELL.v` | `views/verilog/` |
+| Datasheet | `kadelo/datasheet.py` from the Liberty files and the LEF (DLYP_X1 only so far) | `build/datasheets/CELL.md` | `doc/datasheets/` |
 
 Signoff judges the views in `build/`, and its `rebuilt` check holds the committed copies equal to them. After a change, `make views` copies the built views over the committed ones.
 

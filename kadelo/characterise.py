@@ -231,7 +231,7 @@ def source(pin, level):
 def edge_lines(vdd, pin, drive):
     """Control lines that ramp pin up over $slew and down again, each level held until the
     output has settled into $load."""
-    return ["let ramp = $slew / 0.6",
+    return [f"let ramp = $slew / {SLEW_TO - SLEW_FROM:g}",
             f"let hold = {HOLD_PS:g}p + $load * {HOLD_OHM / drive:g}",
             "let t2 = 20p + ramp + hold",
             "let tstop = t2 + ramp + hold",

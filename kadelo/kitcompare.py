@@ -581,7 +581,7 @@ def our_corner(ours, limits):
 
 def second_simulation(ours, kit, pairs, extracted, kit_netlist, pdk_root, runs, limits, ngspice="ngspice"):
     """The checks of the inverters' timing at one kit point, the kit's pin capacitance and leakage,
-    and every cell's area by hand."""
+    and every cell's area as width times height from its LEF SIZE."""
     our_name, kit_name = SIMULATED
     our_cell, kit_cell = cell_of(ours, our_name), cell_of(kit, kit_name)
     inputs, outputs = pins_of(our_cell, "input", ours), pins_of(our_cell, "output", ours)

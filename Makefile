@@ -79,7 +79,8 @@ codeorder: build/reports/codeorder.md
 DATASHEETS := build/datasheets/DLYP_X1.md
 
 build/datasheets/%.md: build/lib.stamp build/lef/%.lef signoff/kadelo.limits.toml kadelo/datasheet.py \
-		kadelo/codeorder.py kadelo/verilog.py kadelo/liberty.py kadelo/characterise.py kadelo/template.py $(VENV)/.installed
+		kadelo/codeorder.py kadelo/verilog.py kadelo/liberty.py kadelo/characterise.py kadelo/lef.py kadelo/template.py \
+		$(VENV)/.installed
 	$(PY) -m kadelo.datasheet $*
 
 datasheets: $(DATASHEETS)
@@ -87,7 +88,7 @@ datasheets: $(DATASHEETS)
 # INV_X1 and NAND2_X1 beside the kit's inverter and NAND2 at the typical corner,
 # with its own ngspice runs in build/kitcompare/
 build/reports/kit_comparison.md: build/lib.stamp build/lef/INV_X1.lef build/lef/NAND2_X1.lef kadelo/kitcompare.py \
-		kadelo/liberty.py kadelo/spice.py $(VENV)/.installed
+		kadelo/liberty.py kadelo/spice.py kadelo/characterise.py kadelo/lef.py $(VENV)/.installed
 	$(PY) -m kadelo.kitcompare
 
 kit-comparison: build/reports/kit_comparison.md
@@ -144,7 +145,7 @@ views: all probe area codeorder kit-comparison
 	cp build/probe/template_probe.md build/reports/area.md build/reports/codeorder.md build/reports/kit_comparison.md reports/
 	cp $(DATASHEETS) doc/datasheets/
 
-test: unit probe ring-lvs codeorder signoff
+test: unit probe ring-lvs signoff
 
 build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/* benches/*.sp) $(CDL) $(GDS) $(LEF) build/lib.stamp \
 		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md

@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import math
 import re
 import sys
 from decimal import Decimal, InvalidOperation
@@ -22,7 +21,6 @@ CODES = ("00", "01", "10", "11")
 EDGES = ("cell_rise", "cell_fall")
 
 TIME_UNITS_PS = {"1ps": 1, "10ps": 10, "100ps": 100, "1ns": 1000}
-LOAD_UNITS_PF = {"pf": 1.0, "ff": 1e-3}
 
 PATH_LINE = re.compile(r"if\s*\((?P<condition>[^()]*)\)\s*\(\s*(?P<source>\w+)\s*=>\s*(?P<output>\w+)\s*\)"
                        r"\s*=\s*\((?P<rise>[^,()]+),(?P<fall>[^,()]+)\)\s*;")
@@ -49,55 +47,9 @@ def code_of(terms, where):
 
 def units(library, path):
     """Picoseconds per time unit and picofarads per load unit of a library."""
-    times = library.get_attributes("time_unit")
-    loads = library.get_attributes("capacitive_load_unit")
-    time = verilog.text_of(times[0]).strip() if len(times) == 1 else None
-    if time not in TIME_UNITS_PS:
-        raise BuildError(f"{shown(path)}: its time_unit ({time}) is none of {', '.join(TIME_UNITS_PS)}")
-    try:
-        scale, unit = loads[0]
-        load_pf = float(scale) * LOAD_UNITS_PF[str(unit).lower()]
-    except (IndexError, TypeError, ValueError, KeyError):
-        raise BuildError(f"{shown(path)}: its capacitive_load_unit can't be read") from None
-    return TIME_UNITS_PS[time], load_pf
-
-
-def numbers(value, where):
-    text = verilog.text_of(value)
-    try:
-        found = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise BuildError(f"{where}: {text!r} is not a list of numbers") from None
-    if not all(math.isfinite(number) for number in found):
-        raise BuildError(f"{where}: {text!r} holds a value that is not finite")
-    return found
-
-
-@dataclasses.dataclass
-class Table:
-    slews: list
-    loads: list
-    values: list        # values[slew][load]
-
-
-def read_table(timing, kind, where):
-    tables = timing.get_groups(kind)
-    if len(tables) != 1:
-        raise BuildError(f"{where}: {len(tables)} {kind} tables, where one must be")
-    table = tables[0]
-    axes = []
-    for index in ("index_1", "index_2"):
-        found = table.get_attributes(index)
-        if len(found) != 1 or len(found[0]) != 1:
-            raise BuildError(f"{where}: the {kind} table has no single {index}")
-        axes.append(numbers(found[0][0], f"{where}: {kind} {index}"))
-    slews, loads = axes
-    found = table.get_attributes("values")
-    rows = found[0] if len(found) == 1 else []
-    values = [numbers(row, f"{where}: {kind} values") for row in rows]
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise BuildError(f"{where}: the {kind} table does not hold {len(slews)} x {len(loads)} values")
-    return Table(slews, loads, values)
+    name = shown(path)
+    return (liberty.unit_scale(library, "time_unit", name),
+            liberty.unit_scale(library, "capacitive_load_unit", name) / 1000)
 
 
 def arcs(library, path):
@@ -113,14 +65,14 @@ def arcs(library, path):
     found = {}
     for timing in outputs[0].get_groups("timing"):
         sources = timing.get_attributes("related_pin")
-        source = " ".join(verilog.text_of(value).strip() for value in sources)
+        source = " ".join(liberty.text(value).strip() for value in sources)
         if source != "A":
             raise BuildError(f"{name}: {CELL} has an arc from {source or 'no pin'} to Y, where only A may have one")
         whens = timing.get_attributes("when")
         if len(whens) != 1:
             raise BuildError(f"{name}: {CELL} has an arc from A to Y with {len(whens)} when attributes, where one must be")
-        where = f"{name}: {CELL} A to Y when {verilog.text_of(whens[0])}"
-        code = code_of(verilog.condition(verilog.text_of(whens[0])).split(" && "), where)
+        where = f"{name}: {CELL} A to Y when {liberty.text(whens[0])}"
+        code = code_of(verilog.condition(liberty.text(whens[0])).split(" && "), where)
         if code in found:
             raise BuildError(f"{name}: {CELL} has two arcs from A to Y for code {code}")
         found[code] = timing
@@ -178,7 +130,7 @@ def read_checked(path):
     time_ps, load_pf = units(library, path)
     found = arcs(library, path)
 
-    tables = {(code, edge): read_table(found[code], edge, f"{name}: {CELL} code {code}")
+    tables = {(code, edge): liberty.read_table(library, found[code], edge, f"{name}: {CELL} code {code}")
               for code in CODES for edge in EDGES}
     for edge in EDGES:
         first = tables[CODES[0], edge]
@@ -279,7 +231,7 @@ def same_to_printed_digits(printed, value):
 def compare_verilog(path, typical):
     """The slew and load of the Verilog delays; a BuildError when one differs from the typical Liberty."""
     name = shown(typical.path)
-    conditions = {verilog.condition(verilog.text_of(timing["when"])): code for code, timing in typical.arcs.items()}
+    conditions = {verilog.condition(liberty.text(timing["when"])): code for code, timing in typical.arcs.items()}
     paths, unit_ps = read_paths(path, conditions)
     if unit_ps != typical.time_ps:
         raise BuildError(f"{shown(path)}: its timescale unit is {unit_ps} ps, and the time_unit of {name} "

@@ -53,21 +53,21 @@ def pin_rows(library, path):
     rows = []
     for pin in cell.get_groups("pin"):
         name = pin.args[0]
-        direction = verilog.text_of(pin.get("direction", ""))
+        direction = liberty.text(pin.get("direction", ""))
         if direction == "output":
-            function = verilog.text_of(pin.get("function", "")).strip()
+            function = liberty.text(pin.get("function", ""))
             rows.append(f"| {name} | output | | {name} = {function}, delayed by the code |")
             continue
         if name not in PIN_MEANINGS:
             raise BuildError(f"{codeorder.shown(path)}: {codeorder.CELL} has a pin {name} that the datasheet "
                              "does not describe")
         try:
-            capacitance = float(verilog.text_of(pin["capacitance"])) * load_pf * 1000
+            capacitance = float(liberty.text(pin["capacitance"])) * load_pf * 1000
         except (TypeError, ValueError):
             raise BuildError(f"{codeorder.shown(path)}: pin {name} of {codeorder.CELL} has no capacitance") from None
         rows.append(f"| {name} | {direction} | {capacitance:.2f} | {PIN_MEANINGS[name]} |")
     for pin in cell.get_groups("pg_pin"):
-        meaning = SUPPLY_MEANINGS.get(verilog.text_of(pin.get("pg_type", "")), "")
+        meaning = SUPPLY_MEANINGS.get(liberty.text(pin.get("pg_type", "")), "")
         rows.append(f"| {pin.args[0]} | inout | | {meaning} |")
     return rows
 

@@ -25,7 +25,6 @@ KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_PROCESS = "tt"
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SLEW_AXIS, LOAD_AXIS = "input_net_transition", "total_output_net_capacitance"
 
 # The second simulation takes the inverters at the kit's fastest slew, where a straight
 # ramp comes closest to the kit's tables from about 20 fF up, and at a load where rise and
@@ -40,44 +39,6 @@ LEAK_LEVELS = {"A": 1}
 # gives about 1.3 times its figure, so that band passes 1.3 and still catches a doubled
 # kit figure (0.65).
 TOLERANCES = {"timing": 0.06, "capacitance": 0.4, "leakage": 0.10, "area": 0.001}
-
-PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def text(value):
-    """An attribute value as plain text, quotes removed."""
-    return str(getattr(value, "value", value)).strip()
-
-
-def only(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise BuildError(f"{where} gives {len(values)} {key} where one must be")
-    return values[0]
-
-
-def real(group, key, where):
-    value = only(group, key, where)
-    try:
-        found = float(text(value))
-    except ValueError:
-        raise BuildError(f"{where} gives {key} as {text(value)!r}, which is no number") from None
-    if not math.isfinite(found):
-        raise BuildError(f"{where} gives {key} as {text(value)!r}, which is no finite number")
-    return found
-
-
-def unit(value, symbol, key, where):
-    """One unit in SI from Liberty's text for it, such as "1ns", "10ps", "1nW" or (1, pf)."""
-    if isinstance(value, list):
-        if len(value) != 2:
-            raise BuildError(f"{where} gives {key} as {value}, not (number, unit)")
-        value = f"{text(value[0])}{text(value[1])}"
-    found = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]*)?)\s*([munpf]?)" + symbol + r"\s*", text(value).lower())
-    if not found:
-        raise BuildError(f"{where} gives {key} as {text(value)!r}, which can't be read as a unit")
-    return float(found.group(1)) * PREFIXES[found.group(2)]
-
 
 # libraries
 
@@ -111,15 +72,13 @@ def read_library(path):
     where = str(path)
     header = (path.read_text().splitlines() or [""])[0].strip()
 
-    units = {key: only(group, key, where) for key in ("time_unit", "capacitive_load_unit", "leakage_power_unit")}
-    time = unit(units["time_unit"], "s", "time_unit", where) / 1e-12
-    load = unit(units["capacitive_load_unit"], "f", "capacitive_load_unit", where) / 1e-15
-    leakage = unit(units["leakage_power_unit"], "w", "leakage_power_unit", where) / 1e-12
-    units = {key: f"({', '.join(text(part) for part in value)})" if isinstance(value, list) else text(value)
+    time, load, leakage = (liberty.unit_scale(group, key, where) for key in liberty.UNITS)
+    units = {key: liberty.only(group, key, where) for key in liberty.UNITS}
+    units = {key: f"({', '.join(liberty.text(part) for part in value)})" if isinstance(value, list) else liberty.text(value)
              for key, value in units.items()}
 
     def percent(key):
-        value = real(group, key, where)
+        value = liberty.real(group, key, where)
         if not 0 < value < 100:
             raise BuildError(f"{where} gives {key} as {value:g}, outside 0 to 100 %")
         return value
@@ -132,11 +91,11 @@ def read_library(path):
     for edge, (lower, upper) in slew.items():
         if lower >= upper:
             raise BuildError(f"{where} gives a {edge} slew from {lower:g} to {upper:g} %")
-    derate = real(group, "slew_derate_from_library", where)
+    derate = liberty.real(group, "slew_derate_from_library", where)
     if derate <= 0:
         raise BuildError(f"{where} gives slew_derate_from_library as {derate:g}")
     return Library(path, group, header, units, time, load, leakage, input_at, output_at, slew, derate,
-                   real(group, "nom_voltage", where), real(group, "nom_temperature", where))
+                   liberty.real(group, "nom_voltage", where), liberty.real(group, "nom_temperature", where))
 
 
 def slew_scale(source, target, edge):
@@ -166,8 +125,8 @@ def cell_of(library, name):
 
 def pins_of(cell, direction, library):
     where = f"{library.path}, cell {cell.args[0]}"
-    return {text(pin.args[0]): pin for pin in cell.get_groups("pin")
-            if text(only(pin, "direction", f"{where}, pin {text(pin.args[0])}")) == direction}
+    return {liberty.text(pin.args[0]): pin for pin in cell.get_groups("pin")
+            if liberty.text(liberty.only(pin, "direction", f"{where}, pin {liberty.text(pin.args[0])}")) == direction}
 
 
 def pin_of(cell, name, library):
@@ -179,54 +138,13 @@ def pin_of(cell, name, library):
 
 # tables
 
-@dataclasses.dataclass
-class Table:
-    """A delay or slew table in ps over slews in ps and loads in fF: values[slew][load]."""
-    slews: list
-    loads: list
-    values: list
-
-
 def read_table(library, timing, kind, where):
-    """One table of a timing group, with its axes found from its template's variables."""
-    groups = timing.get_groups(kind)
-    if len(groups) != 1:
-        raise BuildError(f"{where} has {len(groups)} {kind} tables where one must be")
-    table = groups[0]
-    name = text(table.args[0]) if table.args else ""
-    templates = library.group.get_groups("lu_table_template", name)
-    if len(templates) != 1:
-        raise BuildError(f"{where}: {kind} names the template {name!r}, which {library.path} doesn't define once")
-    template = templates[0]
-    variables = [text(only(template, f"variable_{n}", f"{library.path}, template {name}")) for n in (1, 2)]
-    if sorted(variables) != sorted((SLEW_AXIS, LOAD_AXIS)):
-        raise BuildError(f"{library.path}, template {name} has the axes {variables}, not {SLEW_AXIS} and {LOAD_AXIS}")
-
-    def array(key):
-        source = table if key in table else template
-        if key not in source:
-            raise BuildError(f"{where}: {kind} has no {key}")
-        try:
-            return source.get_array(key).tolist()
-        except Exception as error:
-            raise BuildError(f"{where}: the {key} of {kind} can't be read: {error}") from None
-
-    first, second, values = array("index_1"), array("index_2"), array("values")
-    if len(first) != 1 or len(second) != 1:
-        raise BuildError(f"{where}: an index of {kind} is not one row")
-    first, second = first[0], second[0]
-    if len(values) != len(first) or any(len(line) != len(second) for line in values):
-        raise BuildError(f"{where}: {kind} holds {len(values)} rows for a {len(first)} x {len(second)} table")
-    if variables[0] == LOAD_AXIS:
-        first, second = second, first
-        values = [list(line) for line in zip(*values)]
-    for axis in (first, second):
-        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-            raise BuildError(f"{where}: an index of {kind} is not two or more rising values")
-    if not all(math.isfinite(value) and value > 0 for line in values for value in line):
+    """A delay or slew table in ps over slews in ps and loads in fF."""
+    table = liberty.read_table(library.group, timing, kind, f"{where} of {library.path}")
+    if not all(value > 0 for line in table.values for value in line):
         raise BuildError(f"{where}: {kind} holds a value that is not a positive number")
-    return Table([slew * library.time for slew in first], [load * library.load for load in second],
-                 [[value * library.time for value in line] for line in values])
+    return liberty.Table([slew * library.time for slew in table.slews], [load * library.load for load in table.loads],
+                         [[value * library.time for value in line] for line in table.values])
 
 
 def bracket(axis, x):
@@ -263,11 +181,11 @@ def input_edge(kind, positive):
 def read_arc(library, cell, output, pin, where):
     """The sense and the four timing tables of the arc from pin to output."""
     timings = [timing for timing in output.get_groups("timing")
-               if [text(value) for value in timing.get_attributes("related_pin")] == [pin]]
+               if [liberty.text(value) for value in timing.get_attributes("related_pin")] == [pin]]
     if len(timings) != 1:
         raise BuildError(f"{where} has {len(timings)} timing groups from {pin} where one must be")
     timing = timings[0]
-    sense = text(only(timing, "timing_sense", f"{where}, arc from {pin}"))
+    sense = liberty.text(liberty.only(timing, "timing_sense", f"{where}, arc from {pin}"))
     if sense not in ("positive_unate", "negative_unate"):
         raise BuildError(f"{where}: the arc from {pin} is {sense}, which has no single input edge")
     tables = {kind: read_table(library, timing, kind, f"{where}, arc from {pin}") for kind in TIMING}
@@ -352,7 +270,7 @@ def evaluate(condition, levels, where):
     strange = sorted(names - set(levels))
     if strange:
         raise BuildError(f"{where}: {condition!r} names {strange[0]}, which is no pin of the cell")
-    return bool(function.subs({symbol: bool(levels[symbol.name]) for symbol in function.free_symbols}))
+    return ch.value(function, levels)
 
 
 def leakage_in(library, cell, levels):
@@ -360,20 +278,20 @@ def leakage_in(library, cell, levels):
     where = f"{library.path}, cell {cell.args[0]}"
     levels = dict(levels)
     for name, pin in pins_of(cell, "output", library).items():
-        function = only(pin, "function", f"{where}, pin {name}")
-        levels[name] = int(evaluate(text(function), levels, f"{where}, pin {name}"))
+        function = liberty.only(pin, "function", f"{where}, pin {name}")
+        levels[name] = int(evaluate(liberty.text(function), levels, f"{where}, pin {name}"))
     found = [group for group in cell.get_groups("leakage_power")
-             if evaluate(text(only(group, "when", f"{where}, leakage_power")), levels, f"{where}, leakage_power")]
+             if evaluate(liberty.text(liberty.only(group, "when", f"{where}, leakage_power")), levels, f"{where}, leakage_power")]
     state = liberty.when([(pin, level) for pin, level in levels.items()]).value
     if len(found) != 1:
         raise BuildError(f"{where} gives {len(found)} leakage_power groups for {state} where one must be")
-    return real(found[0], "value", f"{where}, leakage_power for {state}") * library.leakage
+    return liberty.real(found[0], "value", f"{where}, leakage_power for {state}") * library.leakage
 
 
 def compare(ours, kit, our_name, kit_name, our_lef, kit_lef):
     our_cell, kit_cell = cell_of(ours, our_name), cell_of(kit, kit_name)
     where = f"{ours.path}, cell {our_name}"
-    areas = (real(our_cell, "area", where), real(kit_cell, "area", f"{kit.path}, cell {kit_name}"))
+    areas = (liberty.real(our_cell, "area", where), liberty.real(kit_cell, "area", f"{kit.path}, cell {kit_name}"))
 
     inputs, kit_inputs = pins_of(our_cell, "input", ours), pins_of(kit_cell, "input", kit)
     outputs, kit_outputs = pins_of(our_cell, "output", ours), pins_of(kit_cell, "output", kit)
@@ -384,16 +302,16 @@ def compare(ours, kit, our_name, kit_name, our_lef, kit_lef):
     caps = []
     for pin in inputs:
         for figure in ("capacitance", "rise_capacitance", "fall_capacitance"):
-            caps.append((pin, figure, real(inputs[pin], figure, f"{where}, pin {pin}") * ours.load,
-                         real(kit_inputs[pin], figure, f"{kit.path}, cell {kit_name}, pin {pin}") * kit.load))
+            caps.append((pin, figure, liberty.real(inputs[pin], figure, f"{where}, pin {pin}") * ours.load,
+                         liberty.real(kit_inputs[pin], figure, f"{kit.path}, cell {kit_name}, pin {pin}") * kit.load))
 
     leakage = []
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         levels = dict(zip(inputs, bits))
         state = liberty.when(list(levels.items())).value
         leakage.append((state, leakage_in(ours, our_cell, levels), leakage_in(kit, kit_cell, levels)))
-    leakage.append(("cell_leakage_power", real(our_cell, "cell_leakage_power", where) * ours.leakage,
-                    real(kit_cell, "cell_leakage_power", f"{kit.path}, cell {kit_name}") * kit.leakage))
+    leakage.append(("cell_leakage_power", liberty.real(our_cell, "cell_leakage_power", where) * ours.leakage,
+                    liberty.real(kit_cell, "cell_leakage_power", f"{kit.path}, cell {kit_name}") * kit.leakage))
 
     arcs = [compare_arc(ours, kit, our_cell, kit_cell, output, pin) for output in outputs for pin in inputs]
     sizes = (lef.size(Path(our_lef) / f"{our_name}.lef", our_name), lef.size(kit_lef, kit_name))
@@ -568,7 +486,7 @@ def simulate(bench, pdk_root, runs, slew_ps, load_ff, pins=False, leak=None, ngs
 
 
 def our_corner(ours, limits):
-    name = text(only(ours.group, "default_operating_conditions", str(ours.path)))
+    name = liberty.text(liberty.only(ours.group, "default_operating_conditions", str(ours.path)))
     matches = [corner for corner in spice.corners(limits) if corner.name == name]
     if len(matches) != 1:
         raise BuildError(f"{ours.path} is at {name}, which {limits} doesn't name once")
@@ -638,7 +556,7 @@ def second_simulation(ours, kit, pairs, extracted, kit_netlist, pdk_root, runs, 
                             theirs["timing"][kind], reference, "the kit's Liberty", "ps",
                             kit_tables[opposite(kind)].values[i][j]))
 
-    kit_cap = real(pin_of(kit_cell, pin, kit), "capacitance", f"{kit.path}, {kit_name}, pin {pin}") * kit.load
+    kit_cap = liberty.real(pin_of(kit_cell, pin, kit), "capacitance", f"{kit.path}, {kit_name}, pin {pin}") * kit.load
     checks.append(Check(f"{kit_name} {pin} capacitance", "capacitance", run_name(theirs["folder"]),
                         theirs["capacitance"], kit_cap, "the kit's Liberty", "fF"))
     state = liberty.when(list(LEAK_LEVELS.items())).value

@@ -1,5 +1,8 @@
 """Liberty files through liberty-parser: written from the characteriser's results, and read back."""
 
+import dataclasses
+import math
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -242,3 +245,102 @@ def read(path):
     if group.group_name != "library":
         raise BuildError(f"{path} holds a {group.group_name} group where a library must be")
     return group
+
+
+# reading
+
+SLEW_AXIS, LOAD_AXIS = "input_net_transition", "total_output_net_capacitance"
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# each unit attribute, its symbol and the unit that unit_scale() gives it in (ps, fF, pW)
+UNITS = {"time_unit": ("s", 1e-12), "capacitive_load_unit": ("f", 1e-15), "leakage_power_unit": ("w", 1e-12)}
+
+
+def text(value):
+    """An attribute value as plain text, quotes removed."""
+    return str(getattr(value, "value", value)).strip()
+
+
+def only(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise BuildError(f"{where} gives {len(values)} {key} where one must be")
+    return values[0]
+
+
+def real(group, key, where):
+    value = only(group, key, where)
+    try:
+        found = float(text(value))
+    except ValueError:
+        raise BuildError(f"{where} gives {key} as {text(value)!r}, which is no number") from None
+    if not math.isfinite(found):
+        raise BuildError(f"{where} gives {key} as {text(value)!r}, which is no finite number")
+    return found
+
+
+def unit(value, symbol, key, where):
+    """One unit in SI from Liberty's text for it, such as "1ns", "10ps", "1nW" or (1, pf)."""
+    if isinstance(value, list):
+        if len(value) != 2:
+            raise BuildError(f"{where} gives {key} as {value}, not (number, unit)")
+        value = f"{text(value[0])}{text(value[1])}"
+    found = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]*)?)\s*([munpf]?)" + symbol + r"\s*", text(value).lower())
+    if not found:
+        raise BuildError(f"{where} gives {key} as {text(value)!r}, which can't be read as a unit")
+    return float(found.group(1)) * PREFIXES[found.group(2)]
+
+
+def unit_scale(group, key, where):
+    """The library's unit of key in ps, fF or pW."""
+    symbol, target = UNITS[key]
+    # rounded, so that a unit of 1ns gives exactly 1000 ps
+    return float(f"{unit(only(group, key, where), symbol, key, where) / target:.12g}")
+
+
+@dataclasses.dataclass
+class Table:
+    """A table in the library's units over slews and loads: values[slew][load]."""
+    slews: list
+    loads: list
+    values: list
+
+
+def read_table(library, timing, kind, where):
+    """The one table kind of a timing group, slews first whatever the order of its template's variables."""
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise BuildError(f"{where} has {len(groups)} {kind} tables where one must be")
+    table = groups[0]
+    name = text(table.args[0]) if table.args else ""
+    templates = library.get_groups("lu_table_template", name)
+    if len(templates) != 1:
+        raise BuildError(f"{where}: {kind} names the template {name!r}, which its library doesn't define once")
+    template = templates[0]
+    variables = [text(only(template, f"variable_{n}", f"{where}: template {name}")) for n in (1, 2)]
+    if sorted(variables) != sorted((SLEW_AXIS, LOAD_AXIS)):
+        raise BuildError(f"{where}: template {name} has the axes {variables}, not {SLEW_AXIS} and {LOAD_AXIS}")
+
+    def array(key):
+        source = table if key in table else template
+        if key not in source:
+            raise BuildError(f"{where}: {kind} has no {key}")
+        try:
+            return source.get_array(key).tolist()
+        except Exception as error:
+            raise BuildError(f"{where}: the {key} of {kind} can't be read: {error}") from None
+
+    first, second, values = array("index_1"), array("index_2"), array("values")
+    if len(first) != 1 or len(second) != 1:
+        raise BuildError(f"{where}: an index of {kind} is not one row")
+    first, second = first[0], second[0]
+    if len(values) != len(first) or any(len(line) != len(second) for line in values):
+        raise BuildError(f"{where}: {kind} holds {len(values)} rows for a {len(first)} x {len(second)} table")
+    if variables[0] == LOAD_AXIS:
+        first, second = second, first
+        values = [list(line) for line in zip(*values)]
+    for axis in (first, second):
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise BuildError(f"{where}: an index of {kind} is not two or more rising values")
+    if not all(math.isfinite(value) for line in values for value in line):
+        raise BuildError(f"{where}: {kind} holds a value that is not a finite number")
+    return Table(first, second, values)

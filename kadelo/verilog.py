@@ -16,11 +16,6 @@ OUT_DIR = ROOT / "build" / "verilog"
 POINT = (3, 3)
 
 
-def text_of(value):
-    """An attribute's text, quoted in the file or not."""
-    return value.value if hasattr(value, "value") else str(value)
-
-
 def expression(function, pins=None):
     """A Liberty function as a Verilog expression; with pins, every name must be one of them."""
     text = function.strip()
@@ -85,7 +80,7 @@ def model(cell):
         if function is None:
             raise BuildError(f"{name}: output {pin.args[0]} has no function")
         try:
-            mapped = expression(text_of(function), inputs)
+            mapped = expression(liberty.text(function), inputs)
         except BuildError as error:
             raise BuildError(f"{name}: {error}") from None
         lines.append(f"  assign {pin.args[0]} = {mapped};")
@@ -93,7 +88,7 @@ def model(cell):
     paths, points = [], set()
     for pin in outputs:
         for timing in pin.get_groups("timing"):
-            source = text_of(timing["related_pin"])
+            source = liberty.text(timing["related_pin"])
             where = f"{name}: {source} to {pin.args[0]}"
             rise, *rise_at = table_point(timing, "cell_rise", where)
             fall, *fall_at = table_point(timing, "cell_fall", where)
@@ -101,7 +96,7 @@ def model(cell):
             points.add((*fall_at,))
             path = f"({source} => {pin.args[0]}) = ({rise}, {fall});"
             when = timing["when"]
-            paths.append(f"    if ({condition(text_of(when))}) {path}" if when is not None else f"    {path}")
+            paths.append(f"    if ({condition(liberty.text(when))}) {path}" if when is not None else f"    {path}")
     if len(points) > 1:
         raise BuildError(f"{name}: its tables put the specify point at different slews or loads")
     if paths:
@@ -116,7 +111,7 @@ def write(typical, out):
     """Writes OUT/CELL.v for each cell with logic; returns the paths."""
     group = liberty.read(typical)
     unit = group["time_unit"]
-    if unit is None or text_of(unit) != "1ns":
+    if unit is None or liberty.text(unit) != "1ns":
         raise BuildError(f"{typical}: its time_unit is {unit}, and the models' timescale is 1ns")
     written = []
     for cell in group.get_groups("cell"):

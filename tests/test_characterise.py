@@ -8,13 +8,8 @@ from kadelo import ROOT, BuildError, characterise as ch
 INV = ch.Logic("INV_X1", {"Y": "!A"})
 CORNER = ch.Corner("tt_1p20V_27C", "tt", 1.2, 27.0)
 
-LIMITS = """kind = "cells"
-[[corner]]
-name = "tt_1p20V_27C"
-process = "tt"
-vdd = 1.2
-temp = 27
-"""
+# one typical corner, as a limits file gives it
+LIMITS = (ROOT / "tests" / "cases" / "spice" / "tt.limits.toml").read_text()
 
 
 # corners and logic

@@ -253,20 +253,21 @@ def remove_arc(library, code):
      "the condition B0 does not set both B1 and B0"),
     (lambda library: codeorder.arcs(library, "case")["01"].__setitem__("related_pin", EscapedString("B0")),
      "DLYP_X1 has an arc from B0 to Y, where only A may have one"),
-    (lambda library: codeorder.arcs(library, "case")["11"].groups.pop(1), "DLYP_X1 code 11: 0 cell_fall tables"),
+    (lambda library: codeorder.arcs(library, "case")["11"].groups.pop(1), "DLYP_X1 code 11 has 0 cell_fall tables where one must be"),
     (lambda library: table(library, "11", "cell_fall").__setitem__(
         "index_2", [EscapedString("0.001, 0.002, 0.004, 0.009")]),
      "the cell_fall index of DLYP_X1 code 11 differs from that of code 00"),
     (lambda library: table(library, "01", "cell_rise").__setitem__(
         "index_1", [EscapedString("0.01, 0.02, 0.04, 0.08, 0.16")]),
-     "DLYP_X1 code 01: the cell_rise table does not hold 5 x 4 values"),
+     "DLYP_X1 code 01: cell_rise holds 4 rows for a 5 x 4 table"),
     (lambda library: table(library, "01", "cell_rise")["values"].pop(),
-     "DLYP_X1 code 01: the cell_rise table does not hold 4 x 4 values"),
+     "DLYP_X1 code 01: cell_rise holds 3 rows for a 4 x 4 table"),
     (lambda library: set_entry(library, "10", "cell_fall", 1, 1, "nan"),
-     "DLYP_X1 code 10: cell_fall values"),
+     "DLYP_X1 code 10: cell_fall holds a value that is not a finite number"),
     (lambda library: set_entry(library, "10", "cell_fall", 1, 1, "fast"),
-     "DLYP_X1 code 10: cell_fall values"),
-    (lambda library: library.__setitem__("time_unit", EscapedString("1s")), "its time_unit (1s) is none of"),
+     "DLYP_X1 code 10: the values of cell_fall can't be read"),
+    (lambda library: library.__setitem__("time_unit", EscapedString("1 fortnight")),
+     "gives time_unit as '1 fortnight', which can't be read as a unit"),
 ])
 def test_liberty_faults(tmp_path, case, base, change, expected):
     change(base)

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from kadelo import ROOT, BuildError, kitcompare as kc
+from kadelo import liberty, ROOT, BuildError, kitcompare as kc
 
 SLEWS_NS = (0.01, 0.02, 0.04)
 LOADS_PF = (0.001, 0.002)
@@ -96,7 +96,7 @@ def pair(tmp_path):
 # interpolation
 
 def table():
-    return kc.Table([10.0, 20.0, 40.0], [1.0, 3.0], [[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]])
+    return liberty.Table([10.0, 20.0, 40.0], [1.0, 3.0], [[1.0, 2.0], [3.0, 5.0], [4.0, 9.0]])
 
 
 def test_grid_points_return_the_table():
@@ -151,19 +151,6 @@ def test_axes_in_either_order(tmp_path):
 
 
 # units and slews
-
-@pytest.mark.parametrize("value, symbol, si", [
-    ("1ns", "s", 1e-9), ("10ps", "s", 1e-11), ("1pW", "w", 1e-12), ("1nW", "w", 1e-9),
-    ([1, "pf"], "f", 1e-12), ([1, "ff"], "f", 1e-15), ("100uW", "w", 1e-4)])
-def test_units(value, symbol, si):
-    assert kc.unit(value, symbol, "unit", "here") == pytest.approx(si)
-
-
-@pytest.mark.parametrize("value, symbol", [("1 parsec", "s"), ("ns", "s"), ("1nF", "w"), ([1], "f"), ("1kW", "w")])
-def test_unit_refused(value, symbol):
-    with pytest.raises(BuildError, match="here gives unit as"):
-        kc.unit(value, symbol, "unit", "here")
-
 
 def test_kit_in_other_units_reads_the_same(tmp_path):
     """The kit in ps, fF and nW against ours in ns, pF and pW, with equal figures."""

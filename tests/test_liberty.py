@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from kadelo import BuildError, liberty
+from kadelo import ROOT, BuildError, liberty
 from kadelo import characterise as ch
 
 CORNER = ch.Corner("tt_1p20V_27C", "tt", 1.2, 27.0)
@@ -187,3 +187,79 @@ def test_read_missing_file(tmp_path):
 def test_read_garbled_file(cases):
     with pytest.raises(BuildError, match="garbled.lib can't be read as Liberty"):
         liberty.read(cases / "liberty" / "garbled.lib")
+
+
+# reading
+
+@pytest.mark.parametrize("value, symbol, si", [
+    ("1ns", "s", 1e-9), ("10ps", "s", 1e-11), ("1pW", "w", 1e-12), ("1nW", "w", 1e-9),
+    ([1, "pf"], "f", 1e-12), ([1, "ff"], "f", 1e-15), ("100uW", "w", 1e-4)])
+def test_units(value, symbol, si):
+    assert liberty.unit(value, symbol, "unit", "here") == pytest.approx(si)
+
+
+@pytest.mark.parametrize("value, symbol", [("1 parsec", "s"), ("ns", "s"), ("1nF", "w"), ([1], "f"), ("1kW", "w")])
+def test_unit_refused(value, symbol):
+    with pytest.raises(BuildError, match="here gives unit as"):
+        liberty.unit(value, symbol, "unit", "here")
+
+
+def test_unit_scale_in_ps_ff_and_pw():
+    library = liberty.read(ROOT / "views" / "lib" / "kadelo_tt_1p20V_27C.lib")
+    assert liberty.unit_scale(library, "time_unit", "here") == pytest.approx(1000.0)
+    assert liberty.unit_scale(library, "capacitive_load_unit", "here") == pytest.approx(1000.0)
+    assert liberty.unit_scale(library, "leakage_power_unit", "here") == pytest.approx(1.0)
+
+
+def table_library(variables, values):
+    return liberty.parse_liberty(
+        "library (case) {\n"
+        "  lu_table_template (t2x3) {\n"
+        f"    variable_1 : {variables[0]};\n    variable_2 : {variables[1]};\n"
+        "  }\n"
+        "  cell (X) {\n    pin (Y) {\n      timing () {\n"
+        "        cell_rise (t2x3) {\n"
+        '          index_1 ("1, 2");\n          index_2 ("10, 20, 30");\n'
+        f"          values ({values});\n"
+        "        }\n      }\n    }\n  }\n}\n")
+
+
+def timing_of(library):
+    return library.get_group("cell", "X").get_group("pin", "Y").get_group("timing")
+
+
+def test_table_slews_first():
+    library = table_library((liberty.SLEW_AXIS, liberty.LOAD_AXIS), '"1, 2, 3", "4, 5, 6"')
+    table = liberty.read_table(library, timing_of(library), "cell_rise", "case")
+    assert (table.slews, table.loads, table.values) == ([1, 2], [10, 20, 30], [[1, 2, 3], [4, 5, 6]])
+
+
+def test_table_with_loads_first_is_turned():
+    library = table_library((liberty.LOAD_AXIS, liberty.SLEW_AXIS), '"1, 2, 3", "4, 5, 6"')
+    table = liberty.read_table(library, timing_of(library), "cell_rise", "case")
+    assert (table.slews, table.loads, table.values) == ([10, 20, 30], [1, 2], [[1, 4], [2, 5], [3, 6]])
+
+
+@pytest.mark.parametrize("values, message", [
+    ('"1, 2, 3"', "holds 1 rows for a 2 x 3 table"),
+    ('"1, 2, 3", "4, nan, 6"', "not a finite number"),
+    ('"1, 2, 3", "4, x, 6"', "values of cell_rise can't be read"),
+])
+def test_table_refused(values, message):
+    library = table_library((liberty.SLEW_AXIS, liberty.LOAD_AXIS), values)
+    with pytest.raises(BuildError, match=message):
+        liberty.read_table(library, timing_of(library), "cell_rise", "case")
+
+
+def test_table_on_other_axes_refused():
+    library = table_library((liberty.SLEW_AXIS, "total_output_net_length"), '"1, 2, 3", "4, 5, 6"')
+    with pytest.raises(BuildError, match="has the axes"):
+        liberty.read_table(library, timing_of(library), "cell_rise", "case")
+
+
+def test_table_without_its_template_refused():
+    library = table_library((liberty.SLEW_AXIS, liberty.LOAD_AXIS), '"1, 2, 3", "4, 5, 6"')
+    library.groups.remove(library.get_group("lu_table_template", "t2x3"))
+    with pytest.raises(BuildError, match="names the template 't2x3', which its library doesn't define once"):
+        liberty.read_table(library, timing_of(library), "cell_rise", "case")
+

@@ -1,6 +1,6 @@
 import pytest
 
-from kadelo import spice
+from kadelo import ROOT, spice
 
 VECTORS = {"a": "v(a)", "y": "v(y)"}
 
@@ -140,13 +140,8 @@ def test_run_past_its_time_out(tmp_path, fake_ngspice):
 
 # corners of a limits file
 
-LIMITS = """kind = "cells"
-[[corner]]
-name = "tt_1p20V_27C"
-process = "tt"
-vdd = 1.2
-temp = 27
-"""
+# one typical corner, as a limits file gives it
+LIMITS = (ROOT / "tests" / "cases" / "spice" / "tt.limits.toml").read_text()
 
 
 def test_corners_in_their_order(tmp_path):

@@ -7,6 +7,10 @@ library (kadelo_tt_1p20V_27C) {
   delay_model : table_lookup;
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
+  lu_table_template (delay_4x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
   cell (DLYP_X1) {
     area : 34.0704;
     pin (A) {

@@ -19,7 +19,7 @@ LOGIC := $(wildcard cells/*/logic.yaml)
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs pulse-path pictures clean
+.PHONY: all cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs rings pulse-path pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef lib verilog datasheets bench-cells
@@ -125,6 +125,15 @@ build/ring_lvs.passed: $(CDL) $(GDS) kadelo/__init__.py kadelo/ringlvs.py kadelo
 
 ring-lvs: build/ring_lvs.passed
 
+# the project rule deck on every cell and every abutted pair, in build/rings/;
+# it fails on a violation, because signoff can't judge the row ring_rules yet (signoff/pending)
+build/rings.passed: $(GDS) rules/rings.drc kadelo/__init__.py kadelo/rings.py kadelo/rdb.py kadelo/layout.py \
+		kadelo/template.py $(VENV)/.installed
+	$(PY) -m kadelo.rings --strict
+	touch $@
+
+rings: build/rings.passed
+
 # the pre-emphasis path study over ten corners, at schematic level and with DLYP_X1 as
 # signoff extracts it (doc/pulse_path.rst);
 # it takes about two CPU hours, so it stays out of make test, and a unit test holds
@@ -145,9 +154,9 @@ views: all probe area codeorder kit-comparison
 	cp build/probe/template_probe.md build/reports/area.md build/reports/codeorder.md build/reports/kit_comparison.md reports/
 	cp $(DATASHEETS) doc/datasheets/
 
-test: unit probe ring-lvs signoff
+test: unit probe ring-lvs rings signoff
 
-build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/* benches/*.sp) $(CDL) $(GDS) $(LEF) build/lib.stamp \
+build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/* benches/*.sp rules/*) $(CDL) $(GDS) $(LEF) build/lib.stamp \
 		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	touch $@

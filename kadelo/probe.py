@@ -11,14 +11,12 @@ marker is counted for the probe whose box holds it.
 import argparse
 import dataclasses
 import os
-import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
 
-from kadelo import ROOT, BuildError, cdl, layout, run_logged, stick
+from kadelo import ROOT, BuildError, cdl, layout, rdb, run_logged, stick
 from kadelo import template as t
 
 DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
@@ -26,17 +24,6 @@ CELL = "PROBE"
 STICK = {"sites": 4, "rows": {"n": "VSS mn Y", "p": "VDD mp Y"}}
 TIMEOUT = 600
 GAP = 25.0      # um between probes; the deck's longest reach on our layers is 20 um (LU.a, LU.b)
-MARGIN = 1.0    # um around each box, because an edge-pair marker can run a little past the shapes it measures
-
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-POINT = rf"{NUMBER},{NUMBER}"
-EDGE = rf"\({POINT};{POINT}\)"
-SHAPES = {
-    "edge-pair": re.compile(rf"{EDGE}[|/]{EDGE}"),
-    "polygon": re.compile(rf"\({POINT}(?:[;/]{POINT})*\)"),
-    "box": re.compile(EDGE),
-    "edge": re.compile(EDGE),
-}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -148,85 +135,14 @@ def combine(probes):
     return combined, boxes
 
 
-def read_items(report):
-    """(rule, item) of every violation in a KLayout report database. A missing or unreadable report raises BuildError."""
-    report = Path(report)
-    if not report.is_file():
-        raise BuildError(f"probe: no DRC report at {report}")
-    try:
-        root = ElementTree.parse(report).getroot()
-    except ElementTree.ParseError as error:
-        raise BuildError(f"probe: DRC report {report} can't be read: {error}") from error
-    items = root.find("items")
-    if root.tag != "report-database" or root.find("categories") is None or items is None:
-        raise BuildError(f"probe: DRC report {report} has no categories or items")
-    pairs = []
-    for item in items.findall("item"):
-        rule = (item.findtext("category") or "").strip().strip("'")
-        if not rule:
-            raise BuildError(f"probe: DRC report {report} has an item with no rule")
-        pairs.append((rule, item))
-    return pairs
-
-
 def violations(report):
     """{rule: count} from a KLayout report database."""
-    found = {}
-    for rule, _ in read_items(report):
-        found[rule] = found.get(rule, 0) + 1
-    return found
-
-
-def extent(item, label):
-    """(left, bottom, right, top) in nm around every coordinate of a report item's values."""
-    if (item.findtext("cell") or "").strip() != CELL:
-        raise BuildError(f"probe: {label} is not in the top cell {CELL}")
-    values = [(value.text or "").strip() for value in item.findall("values/value")]
-    if not values:
-        raise BuildError(f"probe: {label} has no value")
-    xs, ys = [], []
-    for value in values:
-        kind, _, shape = value.partition(": ")
-        if kind not in SHAPES or not SHAPES[kind].fullmatch(shape):
-            raise BuildError(f"probe: {label} has a value that can't be read: {value!r}")
-        for x, y in re.findall(f"({NUMBER}),({NUMBER})", shape):
-            xs.append(t.nm(float(x)))
-            ys.append(t.nm(float(y)))
-    return min(xs), min(ys), max(xs), max(ys)
+    return rdb.violations(report, "probe")
 
 
 def attribute(report, boxes):
-    """{name: {rule: count}}, each violation of the report counted for the probe whose box holds it.
-
-    The boxes are those of combine(), grown here by MARGIN. A probe without a box, and an
-    item that can't be read, lies in no box or crosses a box's edge, raise BuildError.
-    """
-    for name, box in boxes.items():
-        if box is None:
-            raise BuildError(f"probe {name}: no box, so its violations can't be told apart")
-    grow = t.nm(MARGIN)
-    grown = {name: (left - grow, bottom - grow, right + grow, top + grow) for name, (left, bottom, right, top) in boxes.items()}
-    found = {name: {} for name in boxes}
-
-    for number, (rule, item) in enumerate(read_items(report), 1):
-        label = f"DRC item {number} ({rule}) of {report}"
-        left, bottom, right, top = extent(item, label)
-        label += f" at {item.findtext('values/value').strip()}"
-        inside, across = [], []
-        for name, (box_left, box_bottom, box_right, box_top) in grown.items():
-            if box_left <= left and box_bottom <= bottom and right <= box_right and top <= box_top:
-                inside.append(name)
-            elif left <= box_right and box_left <= right and bottom <= box_top and box_bottom <= top:
-                across.append(name)
-        if across:
-            raise BuildError(f"probe: {label} crosses the edge of the box of {across[0]}")
-        if not inside:
-            raise BuildError(f"probe: {label} lies in no probe's box")
-        if len(inside) > 1:
-            raise BuildError(f"probe: {label} lies in the boxes of {' and '.join(inside)}")
-        counts = found[inside[0]]
-        counts[rule] = counts.get(rule, 0) + 1
-    return found
+    """{name: {rule: count}}, each violation of the report counted for the probe whose box holds it."""
+    return rdb.attribute(report, boxes, CELL, "probe")
 
 
 def run_drc(gds, run_dir):

@@ -106,7 +106,7 @@ def test_violations_go_to_the_box_that_holds_them(cases, boxes, holder):
 @pytest.mark.parametrize("name, boxes, message", [
     ("across.lyrdb", {"a": NEAR, "b": FAR}, r"item 1 \(Act.b\) .* crosses the edge of the box of a"),
     ("across.lyrdb", {"b": FAR, "a": NEAR}, r"item 1 \(Act.b\) .* crosses the edge of the box of a"),
-    ("outside.lyrdb", {"a": NEAR, "b": FAR}, r"item 1 \(Act.b\) .* lies in no probe's box"),
+    ("outside.lyrdb", {"a": NEAR, "b": FAR}, r"item 1 \(Act.b\) .* lies in no box"),
     ("near.lyrdb", {"a": NEAR, "b": None}, "probe b: no box"),
     ("near.lyrdb", {"a": NEAR, "b": NEAR}, "lies in the boxes of a and b"),
     ("no_value.lyrdb", {"a": NEAR}, r"item 2 \(Act.b\) .* has no value"),

@@ -9,7 +9,7 @@ Each cell is generated from two sources in `cells/CELL/`: an Hdl21 netlist (`net
 The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, Netgen and ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` tool on the PATH. Two commands set up and check a fresh clone:
 
     make          # builds every view of every cell into build/
-    make test     # unit tests, the template probe, the ring LVS, then signoff run signoff/kadelo.toml
+    make test     # unit tests, the template probe, the ring LVS, the rule deck, then signoff run signoff/kadelo.toml
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
@@ -84,3 +84,7 @@ The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CEL
 Signoff's LVS does not judge a cell's ties to its wells, so `make ring-lvs` runs the kit's own KLayout LVS deck (run_lvs.py, under `$PYTHON_EXE`), which extracts every MOS with its bulk, on every cell against its CDL. It prints `mismatches = N`, and the locked row ring_lvs holds N at 0. Signoff runs it as the bench `ring_lvs` but does not accept its figure yet (the `tool:` row in signoff/pending), so `make test` runs `make ring-lvs`, which fails on any mismatch. The planted faults ptap_ring_removed and ntap_ring_removed (tests/faults/) each delete one ring of INV_X1, and the same bench catches both as own tests of signoff's faults check.
 
 TAP and FILL1 hold no MOS, so the deck has no bulk to compare in them. It extracts no circuit from a cell without devices, and the bench counts such a cell as matched only when neither its layout nor its CDL holds a device.
+
+## Rule deck
+
+`rules/rings.drc` is the project's own KLayout rule deck for what the kit's deck does not check: RING.n and RING.p (every transistor inside the hole of a closed ring of its kind), RING.tie (every ring contacted under its own rail), RING.dist (every transistor point within 1.25 um of its ring) and DRAIN.space (drains of different delay-chain nets at least 1.00 um apart, found by connectivity from each DLYP_X1 output). doc/rules.rst explains each rule and its cases. `make rings` runs the `rings` bench (kadelo/rings.py), which places every cell alone and every ordered pair of cells beside each other and across a shared VSS and VDD rail, in every flip, in one layout, runs the deck once on it and prints `violations = N` for the locked row ring_rules. Signoff runs the bench but does not accept its figure yet (the `tool:` row in signoff/pending), so `make test` runs `make rings`, which fails on any violation. The planted fault ring_edge_pull raises DLYP_X1's ntap top bar until its PMOS lie 1.255 um from the ring, and the same bench catches it. The deck's test cases are drawn from the template when the tests run (tests/cases/rings/cases.py), and no case GDS is committed.

@@ -61,11 +61,13 @@ stops the deck, because the rule can't be decided there.
 RING.dist shrinks each hole by 1.25 um, and any transistor Activ left inside
 the shrunk hole is too far from its ring. For a rectangular hole, which every
 cell and every row of cells draws, this is exactly the distance to the nearest
-ring edge. Where a ring corner juts into a hole the shrunk hole keeps a square
-around the corner, and a point up to 1.41 times the limit from that corner
-would pass. No cell draws such a hole today. The deck also reports the
-farthest Activ point from its ring for NMOS and PMOS, found by shrinking the
-holes in a bisection to 1 nm.
+ring edge. Where a ring corner juts into a hole, the deck cuts the shrunk hole
+at 45 degrees around that corner (KLayout's ``diamond_limit``), so no point
+farther than the limit is missed, and a point down to 0.71 times the limit
+from the corner can be reported. The default square corner would pass points
+up to 1.41 times the limit away. No cell or row draws such a hole today. The
+deck also reports the farthest Activ point from its ring for NMOS and PMOS,
+found by shrinking the holes in the same way in a bisection to 1 nm.
 
 DRAIN.space limits the charge that one ion track can share between two stages
 of the delay chain. A delay-chain net is the output of a DLYP_X1 stage. The
@@ -99,7 +101,7 @@ then these figures.
    * - Figure
      - Meaning
    * - ``arrangements``
-     - cells and pairs that the deck ran on
+     - cells, pairs and finished layouts that the deck ran on
    * - ``farthest_nmos_um``, ``farthest_pmos_um``
      - farthest transistor Activ point from its ring
    * - ``chain_nets``
@@ -184,6 +186,12 @@ which must pass, and one just outside, which must fire that rule and no other.
      - that INV_X1 pair, each output wired in Metal2 to a DLYP_X1 output
      - outside
      - DRAIN.space
+
+One more case is drawn by ``tests/test_rings.py`` alone: an ntap ring whose
+hole is an L, with a PMOS at most 1.0 um from the ring corner that juts into
+the hole along each axis but up to 1.41 um from it diagonally.
+RING.dist must fire on it, and a run of the deck with the default square
+corner passed it.
 
 The hole cases move the outer bar with its contacts and stretch the posts to
 meet it, so the ring stays closed and tied through the post contacts. Only

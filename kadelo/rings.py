@@ -185,6 +185,24 @@ def finished_layout(gds, top):
     return {top: (area.left, area.bottom, area.right, area.top)}
 
 
+def tally(results):
+    """A line for each rule and arrangement with violations, their count, and the rules that fired, in RULES order.
+
+    A marker under a rule that the deck does not have raises BuildError, so it is never left uncounted.
+    """
+    unknown = sorted({rule for fired in results.values() for rule in fired} - set(RULES))
+    if unknown:
+        raise BuildError(f"rings: the report holds markers under {' '.join(unknown)}, which is no rule of the deck")
+    lines, count = [], 0
+    for name, fired in results.items():
+        for rule in RULES:
+            if fired.get(rule):
+                lines.append(f"{rule:<12} {fired[rule]:>4}  {name}")
+                count += fired[rule]
+    rules = [rule for rule in RULES if any(fired.get(rule) for fired in results.values())]
+    return lines, count, rules
+
+
 def farthest(*values):
     """The largest of some distances, None where a run had no such transistor."""
     known = [value for value in values if value is not None]
@@ -239,21 +257,19 @@ def main(argv=None):
         return 1
 
     # violations by arrangement, then the figures
-    count, rules = 0, []
-    for name, fired in results.items():
-        for rule in RULES:
-            if fired.get(rule):
-                print(f"{rule:<12} {fired[rule]:>4}  {name}")
-                count += fired[rule]
-                rules += [rule] if rule not in rules else []
-    print(f"arrangements = {len(results)}")
+    try:
+        lines, count, rules = tally(results)
+    except BuildError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines + [f"arrangements = {len(results)}"]))
     for name in ("farthest_nmos_um", "farthest_pmos_um"):
         value = farthest(*(found[name] for found in figures))
         print(f"{name} = {value:.3f}" if value is not None else f"{name}: no such transistor")
     print(f"chain_nets = {sum(found['chain_nets'] for found in figures)}")
     print(f"violations = {count}")
     if args.strict and count:
-        print(f"error: the rule deck finds {count} violations: {' '.join(rule for rule in RULES if rule in rules)}", file=sys.stderr)
+        print(f"error: the rule deck finds {count} violations: {' '.join(rules)}", file=sys.stderr)
         return 1
     return 0
 

@@ -51,7 +51,7 @@ drain = device - poly
 
 # rails
 rails = {}
-[["VSS", ptap], ["VDD", ntap]].each do |name, _|
+%w[VSS VDD].each do |name|
   label = metal1_label.texts(name)
   label.is_empty? && raise("rings.drc: #{source.cell_name} has no #{name} label on Metal1 (8/25)")
   rail = metal1.interacting(label)
@@ -70,10 +70,12 @@ untied = ptap.not_interacting(cont & ptap & rails["VSS"]) + ntap.not_interacting
 untied.output("RING.tie", "ptap ring with no contact to VSS, or ntap ring with no contact to VDD")
 
 # RING.dist: every transistor point near its ring
-# Shrinking a hole is the exact distance to the ring for the rectangular holes that the rings
-# draw. Where a ring corner juts into a hole, the shrunk hole stops at a square around the
-# corner, so a point up to 1.41 times the limit from the corner passes.
-far = (nmos & ptap_holes.sized(-RING_DIST.um)) + (pmos & ntap_holes.sized(-RING_DIST.um))
+# Shrinking a hole gives the exact distance to the ring for the rectangular holes that the rings
+# draw. Where a ring corner juts into a hole, diamond_limit cuts the shrunk hole at 45 degrees
+# there, so no point farther than the limit is missed, and one down to 0.71 times the limit
+# from that corner can be reported. The default square corner would pass points up to 1.41
+# times the limit away.
+far = (nmos & ptap_holes.sized(-RING_DIST.um, diamond_limit)) + (pmos & ntap_holes.sized(-RING_DIST.um, diamond_limit))
 far.output("RING.dist", "transistor Activ more than #{RING_DIST} um from its ring")
 
 # farthest Activ point from its ring, by bisection to 1 nm
@@ -81,10 +83,10 @@ farthest = lambda do |devices, holes|
   inside = devices & holes
   next nil if inside.is_empty?
   low, high = 0, 1
-  high *= 2 until (inside & holes.sized(-high.dbu)).is_empty?
+  high *= 2 until (inside & holes.sized(-high.dbu, diamond_limit)).is_empty?
   while high - low > 1
     middle = (low + high) / 2
-    (inside & holes.sized(-middle.dbu)).is_empty? ? high = middle : low = middle
+    (inside & holes.sized(-middle.dbu, diamond_limit)).is_empty? ? high = middle : low = middle
   end
   high
 end

@@ -63,6 +63,33 @@ def build_with(folder, gds_of):
     return folder
 
 
+def write_corner(path):
+    """An ntap ring whose hole is an L, a corner of the ring jutting in at (5, 5) um, and a PMOS from
+    (4.0, 4.0) to (4.2, 4.2) um. The PMOS lies at most 1.0 um from the corner along each axis but up to
+    1.41 um from it diagonally, so a hole shrunk with square corners would miss it."""
+    found = db.Layout()
+    found.dbu = 0.001
+    top = found.create_cell("CORNER")
+
+    def draw(name, x1, y1, x2, y2):
+        top.shapes(found.layer(*layout.LAYERS[name])).insert(db.DBox(x1, y1, x2, y2))
+
+    ring = db.Region(layout.box(0, 0, 10, 10)) - db.Region(layout.box(1, 1, 9, 9)) + db.Region(layout.box(5, 5, 9, 9))
+    top.shapes(found.layer(*layout.LAYERS["Activ"])).insert(ring.merged())
+    draw("NWell", -0.5, -0.5, 10.5, 10.5)
+    draw("Activ", 4.0, 4.0, 4.2, 4.2)
+    draw("pSD", 3.8, 3.8, 4.4, 4.4)
+    draw("GatPoly", 4.035, 3.8, 4.165, 4.4)
+    draw("Cont", 0.2, 0.2, 0.36, 0.36)
+    draw("Metal1", 0.0, 0.0, 0.6, 0.6)
+    draw("Metal1", 11.0, 0.0, 11.6, 0.6)
+    text = found.layer(*layout.LAYERS["Metal1.text"])
+    top.shapes(text).insert(db.DText("VDD", 0.3, 0.3))
+    top.shapes(text).insert(db.DText("VSS", 11.3, 0.3))
+    found.write(str(path))
+    return path
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Every klayout run of this file, as futures. Each klayout start costs about 3 s, so the runs are
@@ -105,6 +132,9 @@ def runs(tmp_path_factory):
     for name in ("nmos_larger", "pmos_larger"):
         jobs[name] = functools.partial(rings.run_deck, built_gds / "INV_X1.gds", "INV_X1", folder / name, decks[name])
 
+    corner = write_corner(folder / "corner.gds")
+    jobs["corner"] = functools.partial(rings.run_deck, corner, "CORNER", folder / "corner")
+
     # the worst over cells given in both orders, and a count of chain nets
     # each bench run gets a folder of its own, because its runs go under the folder's out/
     def whole(name):
@@ -145,6 +175,11 @@ def test_case(geometry, case):
 def test_every_chain_stage_found(geometry):
     # two DLYP_X1 in each of chain_drains_1p00, chain_drains_0p99 and wired_drains_0p99
     assert geometry[1]["chain_nets"] == 6
+
+
+def test_far_from_a_jutting_corner(runs):
+    report, _ = runs[0]["corner"].result()
+    assert rdb.violations(report, "rings") == {"RING.dist": 1}
 
 
 # RING.dist figures from the template
@@ -240,6 +275,19 @@ def test_finished_layout(runs):
 def test_finished_layout_refused(runs, job, message):
     result = runs[0][job].result()
     assert result.returncode == 1 and message in result.stderr, result.stderr
+
+
+def test_tally_counts_every_rule_in_the_deck_order():
+    results = {"b": {"DRAIN.space": 2}, "a": {"RING.n": 1, "RING.dist": 3}, "c": {}}
+    lines, count, rules = rings.tally(results)
+    assert count == 6 and rules == ["RING.n", "RING.dist", "DRAIN.space"]
+    assert [line.split()[0] for line in lines] == ["DRAIN.space", "RING.n", "RING.dist"]
+
+
+@pytest.mark.parametrize("results", [{"a": {"RING.x": 1}}, {"a": {"RING.n": 1}, "b": {"Act.b": 1}}])
+def test_tally_refuses_a_rule_the_deck_does_not_have(results):
+    with pytest.raises(rings.BuildError, match="which is no rule of the deck"):
+        rings.tally(results)
 
 
 # the worst of unequal values

@@ -149,7 +149,7 @@ def runs(tmp_path_factory):
     for name, stages, count in (("finished", "2", 1), ("wrong_stages", "3", 1), ("twice", "2", 2)):
         jobs[name] = functools.partial(bench, whole(name), "--cells", "TAP", *(["--layout", str(pair), "PAIR", stages] * count))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         yield {name: pool.submit(job) for name, job in jobs.items()}, boxes
 
 

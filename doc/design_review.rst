@@ -501,7 +501,7 @@ table gives each with the check that holds it today, or the step that will.
      - RING.dist in ``make rings``. A run of the rings bench on the six
        drawn cells of this step (438 arrangements, 0 violations) printed
        ``farthest_nmos_um = 0.885`` and ``farthest_pmos_um = 1.155``, and
-       ``test_library_passes`` and ``test_farthest_point_of_dlyp_by_hand``
+       ``test_library_passes`` and ``test_farthest_point_of_dlyp_from_the_template``
        hold the bench's figures to the template's hole heights. The cases
        ptap_hole_1p245 and ntap_hole_1p245 (holes 2.49 um high) must pass,
        and ptap_hole_1p255 and ntap_hole_1p255 (2.51 um) must fire
@@ -544,8 +544,8 @@ table gives each with the check that holds it today, or the step that will.
        after each falling din (doc/pulse_path.rst); checked in CI once the
        pulse bench runs (``kadelo:spec:pulse_width``, step 2)
    * - The kit's DRC takes about 19 s a cell.
-     - not measured per cell; reports/ci_time.md gives 25 s for the template
-       probe's one DRC run over 31 probe cells
+     - not measured per cell; reports/ci_time.md gives 23 s for the template
+       probe's one DRC run over 31 probe cells, at d7abd94 on two cores
    * - A change of B1 or B0 during operation can't glitch Y, so it can't
        make a false pulse.
      - nothing yet; no bench changes a code while the chain runs

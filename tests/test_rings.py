@@ -184,14 +184,14 @@ def test_far_from_a_jutting_corner(runs):
 
 # RING.dist figures from the template
 
-def test_farthest_point_of_dlyp_by_hand(runs):
+def test_farthest_point_of_dlyp_from_the_template(runs):
     # its holes are wider than high, so the bars bound the distance
     _, found = runs[0]["DLYP_X1"].result()
     assert found["farthest_nmos_um"] == round((t.PTAP_MIDDLE_BAR[0] - t.PTAP_BOTTOM_BAR[1]) / 2, 3)
     assert found["farthest_pmos_um"] == round((t.NTAP_TOP_BAR[0] - t.NTAP_MIDDLE_BAR[1]) / 2, 3)
 
 
-def test_farthest_point_of_inverter_by_hand(runs):
+def test_farthest_point_of_inverter_from_the_template(runs):
     # its holes are higher than wide, so the posts bound the distance
     stick = sticks.load("INV_X1", cdl.read(ROOT / "build" / "cdl" / "INV_X1.cdl", "INV_X1"))
     width = (stick.posts[1] - stick.posts[0]) * t.SITE_WIDTH - t.POST_WIDTH

@@ -105,7 +105,7 @@ bench-cells: build/benches/cells.sp
 doc/pictures/%.png: build/gds/%.gds kadelo/picture.py $(VENV)/.installed
 	$(PY) -m kadelo.picture $* $< $@
 
-pictures: doc/pictures/INV_X1.png doc/pictures/NAND2_X1.png doc/pictures/DLYP_X1.png
+pictures: doc/pictures/INV_X1.png doc/pictures/NAND2_X1.png doc/pictures/DLYP_X1.png doc/pictures/NAND2_X2.png
 
 build/probe/template_probe.md: $(GENERATOR) kadelo/probe.py $(VENV)/.installed
 	$(PY) -m kadelo.probe
@@ -134,12 +134,18 @@ build/rings.passed: $(GDS) rules/rings.drc kadelo/__init__.py kadelo/rings.py ka
 
 rings: build/rings.passed
 
-# the pre-emphasis path study over ten corners, at schematic level and with DLYP_X1 as
-# signoff extracts it (doc/pulse_path.rst);
+# the pre-emphasis path study over ten corners, at schematic level and with the path cells as
+# signoff extracts them, with wire resistance and again with capacitance only (doc/pulse_path.rst);
 # it takes about two CPU hours, so it stays out of make test, and a unit test holds
 # the committed report to the inputs it names
-pulse-path: $(HDL21_VENV)/.installed build/gds/DLYP_X1.gds build/cdl/DLYP_X1.cdl
-	signoff extract signoff/kadelo.toml DLYP_X1
+PATH_CELLS := DLYP_X1 NAND2_X2 NOR2_X2 BUF_X2
+
+pulse-path: $(HDL21_VENV)/.installed $(PATH_CELLS:%=build/gds/%.gds) $(PATH_CELLS:%=build/cdl/%.cdl)
+	signoff extract signoff/kadelo.toml $(PATH_CELLS)
+	mkdir -p build/studies
+	sed 's/^parasitics = "rc"$$/parasitics = "c"/' signoff/kadelo.toml > build/studies/kadelo_c.toml
+	! grep -q '"rc"' build/studies/kadelo_c.toml
+	signoff extract build/studies/kadelo_c.toml $(PATH_CELLS) --out build/studies/extract_c --to build/studies/extracted_c
 	$(HDL21_PY) -m kadelo.pulsepath --workers $(PULSE_PATH_WORKERS)
 	mkdir -p reports
 	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md

@@ -1,6 +1,6 @@
 * DLYP_X1 code order: three-stage chain loaded by the pulse gates, as in the pre-emphasis path study
-* NAND2_X2, NOR2_X2 and BUF_X2 are not drawn yet, so their schematic netlists stand in for
-* extracted ones (make bench-cells), together with the study's INV_X2 driver.
+* signoff supplies the extracted netlists of the drawn cells; make bench-cells writes the
+* study's INV_X2 driver, which is not a library cell.
 .include $ROOT/build/benches/cells.sp
 
 .param b1=0 b0=0

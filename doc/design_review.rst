@@ -176,13 +176,13 @@ Cases from the second reading
        reports/pulse_path.md) then sized the path as one circuit, and DLYP_X1
        again on its extracted netlist. At the shipped sizes the wider code-11
        port pulse is 229.3 ps at ss 1.08 V 27 C at schematic level and
-       210.3 ps with the drawn DLYP_X1. No tried design within the
+       208.2 ps with every path cell extracted. No tried design within the
        architecture's levers meets the other targets with a shorter pulse on
        the drawn cell, and the shortest of any took 184.7 ps at schematic
-       level. The row is not met, and the study names the change of structure
-       that comes closest.
+       level. The row is not met at ss, and the third round of this review
+       (below) kept the structure.
      - open: ``kadelo:spec:pulse_width_fastest``, ``study:pulse_width_150``
-       and ``study:path_architecture`` in signoff/pending; the pulse bench
+       and ``study:ss_structures`` in signoff/pending; the pulse bench
        (step 2)
    * - S2-2
      - The pulse rows assume a wire load per net that the routed block must
@@ -237,10 +237,10 @@ Findings of the review of the changed delay cell
        peak of 0.572 (at ss 1.08 V 27 C).
        The shipped sizes (NAND2_X2 and NOR2_X2 with two fingers on their
        stacked side, BUF_X2 of 0.98 and 1.52 um, a smaller DLYP_X1) peak at
-       0.928 of VDD or more at every study corner (0.917 with the drawn
-       DLYP_X1), but the code-11 pulse stays at 227 to 229 ps at ss (208 to
-       210 ps drawn).
-     - open: ``study:pulse_width_150`` and ``study:path_architecture`` in
+       0.928 of VDD or more at every study corner (0.952 with every path
+       cell extracted), but the code-11 pulse stays at 227 to 229 ps at ss
+       (205 to 208 ps extracted).
+     - open: ``study:pulse_width_150`` and ``study:ss_structures`` in
        signoff/pending, then the pulse bench in CI (step 2)
    * - D-2
      - Under the planted B0 fault the middle stage's step between codes 01 and
@@ -343,12 +343,17 @@ review, and the findings below took the lead out again.
      - high
      - No lead. The path keeps the pulse as long as the whole chain, at the
        sizes of the step 1 study, and at ss 1.08 V it serves 6 Gb/s at no
-       code (about 4.7 Gb/s at code 11). pulse_width_fastest and
-       pulse_amplitude stay unmet at ss, and their limits stay.
-     - open: ``kadelo:spec:pulse_width_fastest``,
-       ``kadelo:spec:pulse_amplitude`` and ``study:one_ui_bit_at_ss`` until
-       the pulse bench runs at every CI corner (step 2); the data rate at
-       each corner with ``step:datasheets`` (step 5)
+       code (4.80 to 4.87 Gb/s at code 11 with every path cell extracted).
+       pulse_width_fastest and pulse_amplitude stay unmet at ss, and their
+       limits stay.
+     - the path study on the extracted path (``make pulse-path``), whose
+       report gives the highest data rate for code 11 and the codes within
+       one unit interval at every study corner (doc/pulse_path.rst, section
+       "The drawn path"); in CI, the pulse bench at every CI corner (step 2,
+       part 3). Open: ``kadelo:spec:pulse_width_fastest``,
+       ``kadelo:spec:pulse_amplitude``, ``study:ss_structures`` and
+       ``study:both_pulses_090``, and the data rate in the datasheet with
+       ``step:datasheets`` (step 5)
    * - S3-2
      - The planted B0 fault depends on the footer unit. At a 0.50 um unit the
        two B1 fingers are 1.00 um against the full-row B0 finger of 0.98 um,
@@ -384,11 +389,11 @@ review, and the findings below took the lead out again.
      - The pulse gates stay unskewed. cells/NAND2_X2/netlist.py and
        cells/NOR2_X2/netlist.py give both inputs the same widths (0.98 um
        NMOS and 1.52 um PMOS fingers).
-     - the two netlists, which the path study's report names among its
-       inputs, so a changed gate fails
+     - the two netlists and the two sticks, which the path study's report
+       names among its inputs, so a changed gate fails
        ``test_committed_report_matches_its_inputs`` until ``make pulse-path``
-       runs again. No row or test measures when a pattern pulse ends. The
-       gates are drawn in step 2 (``cell:NAND2_X2``, ``cell:NOR2_X2``).
+       runs again; signoff's lvs check holds each drawn gate to its netlist's
+       widths. No row or test measures when a pattern pulse ends.
    * - S3-5
      - A pending locked row hides failures at the corners where it holds,
        because signoff keeps one pending entry for a row over every corner.

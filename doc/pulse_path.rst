@@ -20,12 +20,16 @@ the whole path with the block's loads. The study is ``make pulse-path``
 (kadelo/pulsepath.py with studies/pulse_path/study.toml). It writes every
 cell's CDL from its Hdl21 netlist through kadelo/netlist.py, the writer that
 makes the library's own CDL views, so the study cannot drift from the cells.
-It runs the path twice: at schematic level, and with DLYP_X1 as ``signoff
-extract`` writes it from the drawn layout (build/extracted/DLYP_X1.spice), which
-``make pulse-path`` extracts first. Its report, reports/pulse_path.md, lists the
-SHA-256 of every input, the layout's sources among them, and of the extracted
-netlist, and a unit test fails when an input has changed since the report was
-written. Every figure below comes from the run recorded in that report, except
+It runs the path at schematic level, and then with every path cell (DLYP_X1,
+NAND2_X2, NOR2_X2 and BUF_X2) as ``signoff extract`` writes it from the drawn
+layout. The extracted path runs twice. The first run takes the netlists that
+signoff signs off, with wire resistance (``parasitics = "rc"`` in
+signoff/kadelo.toml, in build/extracted/), and the second takes capacitance
+only (build/studies/extracted_c/, from a copy of signoff/kadelo.toml that
+``make pulse-path`` writes with ``parasitics = "c"``). The first is the study's
+extracted path. Its report, reports/pulse_path.md, lists the SHA-256 of every
+input, the layouts' sources among them, and of every extracted netlist, and a
+unit test fails when an input has changed since the report was written. Every figure below comes from the run recorded in that report, except
 where a paragraph names an exploratory run.
 
 The bench
@@ -79,13 +83,18 @@ and extreme measures of kadelo/spice.py.
      - between the 50 % crossings of rise_n after the isolated rising edge,
        and of fall after the isolated falling edge; a pulse that never
        crosses 50 % is 0 ps wide
-   * - pattern peak
+   * - first-pulse peak, or pattern peak
      - the deepest rise_n in the 010 window and the highest fall in the 101
        window, as a share of VDD; this is the pulse that the bit's own edge
        fires, which the bit's end cuts after one unit interval
-   * - return peak
-     - the other port's pulse in the same window, fired by the bit's end;
-       reported, not a target
+   * - second-pulse peak
+     - the other port's pulse in the same window, fired by the bit's end
+   * - highest data rate, code 11
+     - 1000 over the wider code-11 pulse in ps, in Gb/s: the rate at which
+       both code-11 pulses fit one unit interval
+   * - codes within one unit interval
+     - the codes whose two isolated pulses are both wider than 0 ps and at
+       most 166.7 ps, one unit interval at 6 Gb/s
 
 The targets are the study's own, set below the locked rows to leave room for
 the drawn cells and the routed wires.
@@ -102,9 +111,13 @@ the drawn cells and the routed wires.
    * - narrowest port pulse, every code
      - at least 20 ps
      - pulse_width
-   * - lowest pattern peak, every code
+   * - lowest first-pulse peak, every code
      - at least 0.90 of VDD
-     - pulse_amplitude
+     - the project row that pulse_amplitude's pending entry must not hide
+       (design review, S3-5)
+   * - lowest peak of both pulses of each pattern, every code
+     - at least 0.90 of VDD
+     - pulse_amplitude, which takes the lower of both pulses
    * - least step of the middle stage between neighbouring codes, both edges
      - at least 1.2 ps
      - code_order (1.0 ps)
@@ -166,9 +179,11 @@ ss, and two fingers 0.554. The smaller DLYP_X1 then lifts it to 0.928 at the
 shipped sizes. Two fingers on the stacked side of a NAND2 or NOR2 put one
 input's fingers on both sides of the other's (B A A B), so the outer input
 must cross the output's strap. The pulse gates are therefore cells of their
-own, NAND2_X2 and NOR2_X2, to be drawn in step 2, where a poly jumper between
-the middle bars, as DLYP_X1 has for B1, is the first thing to try. NAND2_X1
-keeps its drawn X1 sizes for logic, and NOR2_X1 is its X1 partner.
+own, NAND2_X2 and NOR2_X2. B crosses Y in a poly jumper between the middle
+bars, as B1 does in DLYP_X1 (doc/template.rst). Each pair of stacked fingers
+has its own middle node, in the netlist as in the layout, because the two
+stacks share no diffusion. NAND2_X1 keeps its drawn X1 sizes for logic, and
+NOR2_X1 is its X1 partner.
 
 DLYP_X1 is smaller than the plan's starting point (2 x 0.74 um base and
 branch). The first stage is the largest load on din, which only an X2 inverter
@@ -228,7 +243,8 @@ Figures at every corner
 -----------------------
 
 These are the shipped sizes at schematic level, as in the table "Every corner"
-of reports/pulse_path.md, which also gives the lowest return peak. The chain
+of reports/pulse_path.md, which also gives the lowest peak of both pulses, the
+data rate and the codes within one unit interval. The chain
 figures are after a rising din, the larger of the two edges. The report holds
 every figure for every code and edge.
 
@@ -241,7 +257,7 @@ every figure for every code and edge.
      - Wider code-11 pulse (ps)
      - Narrowest pulse (ps)
      - Widest pulse (ps)
-     - Lowest pattern peak
+     - Lowest first-pulse peak
      - Middle least step (ps)
      - Chain least step (ps)
    * - tt_1p20V_m40C
@@ -336,23 +352,22 @@ every figure for every code and edge.
      - 7.25
 
 Peaks above 1.0 are the overshoot of the port past the rail, which the gate's
-Miller charge makes. Every target holds at every corner but one. The wider
-code-11 pulse is 227 to 229 ps at the four ss corners and 155.8 ps at
-fs 125 C, against 150 ps, and the ss figures are also above the locked
-167 ps. The slowest code 11 is at ss 27 C, as finding D-3 says, although the
-four ss temperatures lie within 3 ps of each other.
+Miller charge makes. Two targets miss. The wider code-11 pulse is 227 to 229
+ps at the four ss corners and 155.8 ps at fs 125 C, against 150 ps, and the ss
+figures are also above the locked 167 ps. The second pulse of a 010 pattern is
+lost at the four ss corners (see "One-UI bits at ss"), so the lowest peak of
+both pulses is 0.000 there. The slowest code 11 is at ss 27 C, as finding D-3
+says, although the four ss temperatures lie within 3 ps of each other.
 
-The drawn cell
+The drawn path
 --------------
 
-The same design with DLYP_X1 from its extracted netlist (the section "Extracted
-cells" of reports/pulse_path.md) gives these figures. The netlist holds the
-drawn devices with their own diffusion areas and 7.0 fF of wiring
-capacitance (the figure DLYP_X1.wiring_fF of signoff's pex check), but no
-wiring resistance, because signoff extracts capacitance only.
-NAND2_X2, NOR2_X2 and BUF_X2 are not drawn yet, so their schematic netlists
-stand in for them, and the wire loads between the cells are the assumed ones
-above.
+The same design with every path cell from its extracted netlist, wire
+resistance included (the section "Extracted path" of reports/pulse_path.md),
+gives the figures below. Each netlist holds the drawn devices with their own
+diffusion areas, and the wiring capacitance and resistance of the cell as
+signoff extracts it. Only the study's INV_X2 driver is at schematic level, and
+the wire loads between the cells are the assumed ones above.
 
 .. list-table::
    :header-rows: 1
@@ -363,108 +378,197 @@ above.
      - Wider code-11 pulse (ps)
      - Narrowest pulse (ps)
      - Widest pulse (ps)
-     - Lowest pattern peak
+     - Lowest first-pulse peak
+     - Lowest peak of both pulses
      - Middle least step (ps)
      - Chain least step (ps)
+     - Highest rate, code 11 (Gb/s)
+     - Codes within one UI at 6 Gb/s
    * - tt_1p20V_m40C
-     - 118.1
-     - 169.8
-     - 127.1
+     - 117.9
+     - 169.4
      - 126.0
-     - 196.4
-     - 1.036
+     - 123.8
+     - 192.1
+     - 1.024
+     - 1.022
      - 1.90
-     - 5.95
+     - 5.93
+     - 7.94
+     - 11, 10, 01
    * - tt_1p20V_27C
-     - 119.3
-     - 172.3
-     - 130.8
-     - 128.0
-     - 201.4
-     - 1.027
-     - 1.96
-     - 6.07
+     - 119.1
+     - 171.9
+     - 129.4
+     - 125.5
+     - 197.0
+     - 1.017
+     - 1.014
+     - 1.95
+     - 6.05
+     - 7.73
+     - 11, 10, 01
    * - tt_1p20V_125C
-     - 122.0
-     - 177.8
-     - 134.9
-     - 133.4
-     - 209.6
-     - 1.016
-     - 2.00
-     - 6.37
+     - 121.7
+     - 177.2
+     - 133.2
+     - 130.2
+     - 203.9
+     - 1.008
+     - 1.004
+     - 2.01
+     - 6.35
+     - 7.51
+     - 11, 10, 01
    * - ss_1p08V_m40C
-     - 195.8
-     - 279.6
-     - 207.7
-     - 204.1
-     - 319.4
-     - 0.942
+     - 195.7
+     - 279.2
+     - 206.2
+     - 201.8
+     - 314.2
+     - 0.986
+     - 0.000
      - 3.19
      - 9.78
+     - 4.85
+     - none
    * - ss_1p08V_27C
-     - 194.2
-     - 277.7
-     - 210.3
-     - 203.7
-     - 321.6
-     - 0.922
+     - 194.1
+     - 277.2
+     - 208.2
+     - 201.3
+     - 315.7
+     - 0.972
+     - 0.000
      - 3.20
-     - 9.72
-   * - ss_1p08V_125C
-     - 190.6
-     - 274.8
-     - 209.1
-     - 204.7
-     - 321.3
-     - 0.917
-     - 3.12
-     - 9.70
-   * - ff_1p32V_m40C
-     - 77.8
-     - 112.8
-     - 84.9
-     - 84.8
-     - 132.9
-     - 1.022
-     - 1.28
-     - 4.05
-   * - ss_1p08V_150C
-     - 189.4
-     - 273.6
-     - 208.0
-     - 204.9
-     - 320.1
-     - 0.918
-     - 3.09
      - 9.71
+     - 4.80
+     - none
+   * - ss_1p08V_125C
+     - 190.4
+     - 274.2
+     - 206.6
+     - 201.0
+     - 314.7
+     - 0.956
+     - 0.000
+     - 3.13
+     - 9.70
+     - 4.84
+     - none
+   * - ff_1p32V_m40C
+     - 77.7
+     - 112.4
+     - 84.2
+     - 82.9
+     - 128.7
+     - 1.013
+     - 1.013
+     - 1.28
+     - 4.02
+     - 11.88
+     - 11, 10, 01, 00
+   * - ss_1p08V_150C
+     - 189.1
+     - 273.1
+     - 205.4
+     - 200.8
+     - 313.3
+     - 0.952
+     - 0.000
+     - 3.10
+     - 9.70
+     - 4.87
+     - none
    * - sf_1p20V_m40C
-     - 117.8
-     - 170.3
-     - 128.9
-     - 121.6
-     - 196.6
-     - 1.035
+     - 117.6
+     - 169.8
+     - 125.6
+     - 120.9
+     - 189.5
+     - 1.027
+     - 1.025
      - 1.78
-     - 6.00
+     - 5.91
+     - 7.96
+     - 11, 10, 01
    * - fs_1p20V_125C
-     - 121.5
-     - 176.7
-     - 141.7
-     - 130.4
-     - 215.8
-     - 1.003
+     - 121.3
+     - 176.2
+     - 139.6
+     - 128.0
+     - 210.5
+     - 0.998
+     - 0.992
      - 1.96
-     - 6.30
+     - 6.28
+     - 7.16
+     - 11, 10, 01
 
-Every target but the code-11 pulse holds at every corner here too. The drawn
-chain is 8 to 10 % faster than the schematic one, and the code-11 pulse at ss
-is 207.7 to 210.3 ps, 19 ps shorter, but still over 150 ps and over the locked
-167 ps. At fs 125 C it is 141.7 ps, inside the target. The least middle step
-falls from 1.48 to 1.28 ps and the lowest pattern peak from 0.928 to 0.917,
-both at the corners where they are least. The table "Schematic and
-extracted" of the report sets each target's two figures side by side at every
-corner.
+Every target holds at the six corners other than ss, and two miss at the four
+ss corners. The wider code-11 pulse is 205.4 to 208.2 ps there, against the
+study's 150 ps and the locked 167 ps, so at ss 1.08 V the path serves
+6 Gb/s at no code, and its code-11 pulse fits one unit interval up to 4.80 to
+4.87 Gb/s. At tt, sf and fs codes 11, 10 and 01 fit one unit interval at
+6 Gb/s, and at ff -40 C all four do. The other miss is the second pulse of a
+pattern (see "One-UI bits at ss" below). The table "Pattern peaks under 0.90
+of VDD, extracted" of the report lists every corner, code and pattern where
+either pulse peaks under 0.90 of VDD. All 22 entries are at the four ss
+corners.
+
+The drawn cells make the path 8 to 10 % faster than the schematic one. The
+fingers of a drawn cell share their diffusion, where the schematic gives each
+finger the model's full source and drain. The wire resistance adds little,
+because the cells are small. At ss 27 C it lengthens the code-11 pulse by
+1.6 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - C only
+     - R and C
+   * - Chain, code 11, din rise (ps)
+     - 211.6
+     - 193.0
+     - 194.1
+   * - Chain, code 00, din rise (ps)
+     - 305.6
+     - 275.9
+     - 277.2
+   * - Wider code-11 pulse (ps)
+     - 229.3
+     - 206.6
+     - 208.2
+   * - Narrowest pulse (ps)
+     - 223.9
+     - 199.7
+     - 201.3
+   * - Widest pulse (ps)
+     - 351.0
+     - 313.7
+     - 315.7
+   * - Lowest first-pulse peak
+     - 0.928
+     - 0.977
+     - 0.972
+   * - Lowest peak of both pulses
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Middle least step (ps)
+     - 3.63
+     - 3.19
+     - 3.20
+   * - Chain least step (ps)
+     - 11.07
+     - 9.69
+     - 9.71
+   * - Highest rate, code 11 (Gb/s)
+     - 4.36
+     - 4.84
+     - 4.80
 
 What pulls against what
 -----------------------
@@ -472,15 +576,17 @@ What pulls against what
 At ss a pulse is only as short as the chain delay, because gates strong
 enough to give a full pulse pass the whole window that din and y3 open. The
 chain at code 11 takes 207 to 213 ps at ss at schematic level (189 to 196 ps
-drawn), so the shipped pulse is about 229 ps (210 ps drawn). Three things
+with the path extracted), so the shipped pulse is about 229 ps (208 ps
+extracted). Three things
 could make it shorter, and each one costs a target.
 
 * A weaker leading edge in a gate (din on the input nearest the rail, or a
   weaker stack) shortens the pulse at every corner, but at ss it also cuts the
   pulse of a one-UI bit. With din on pin B of NAND2_X2 the code-11 pulse at ss
   falls from 229.3 to 216.9 ps, and the lowest peak from 0.928 to 0.903. With
-  the drawn DLYP_X1 the same change gave 195.6 ps and a lowest peak of 0.885
-  (an exploratory run at all ten corners, not kept), so din stays on pin A.
+  DLYP_X1 extracted and the gates still at schematic level, the same change
+  gave 195.6 ps and a lowest peak of 0.885 (an exploratory run at all ten
+  corners, not kept), so din stays on pin A.
   With din on pin B of both gates the pulse falls to 187.5 ps, and the peak to
   0.842.
 * A delay in the gates' data input shortens every pulse by the same time. The
@@ -506,7 +612,9 @@ input. "Strong gates" are the shipped gates and buffers. The DLYP rows pair the
 shipped gates with the named base and branch NMOS fingers, two of each (the
 PMOS are 1.5 times as wide). The two rows named "shipped, ..." move only din, and the last
 three change the structure (see below). studies/pulse_path/study.toml gives every size. A code-11 pulse of
-0 ps means that no pulse reached the port.
+0 ps means that no pulse reached the port. The lowest peak is that of each
+pattern's first pulse, and the report's table also gives the lowest peak of
+both pulses, which every design misses at ss.
 
 .. list-table::
    :header-rows: 1
@@ -515,7 +623,7 @@ three change the structure (see below). studies/pulse_path/study.toml gives ever
    * - Sizes
      - Code-11 pulse (ps)
      - Narrowest pulse (ps)
-     - Lowest peak
+     - Lowest first-pulse peak
      - Middle step (ps)
      - Chain step (ps)
      - Change
@@ -704,8 +812,8 @@ shrinks. After a rising din only the last stage's output falls through the
 B0 NMOS finger, while the middle stage's rising output keeps its full step,
 so the planted B0 fault can no longer swap codes 01 and 10 in the whole chain
 after a rising din. These designs were not run with the planted finger. The
-plan's owners decide whether the architecture takes this change
-(``study:path_architecture`` in signoff/pending).
+third round of the design review tried three more structures against ss and
+kept the plan's (``study:ss_structures`` in signoff/pending).
 
 The planted B0 finger
 ---------------------
@@ -811,24 +919,26 @@ One-UI bits at ss
 -----------------
 
 At ss the chain does not pass a one-UI high bit at any code. Each stage takes
-62 to 95 ps there at schematic level (55 to 86 ps drawn), and each output
-turns back before it has settled, so the bit fades on its way to y3. The
-falling-edge pulse at the end of a 010 bit then peaks at 0.000 to 0.015 of
-VDD (0.000 to 0.303 drawn). A one-UI low bit passes only in part. The
-rising-edge pulse at its end peaks at 0.19 to 0.23 of VDD at code 01 and 0.67
-to 0.86 at code 10, and 0.86 or more at codes 00 and 11; drawn, it peaks at
-0.43 to 0.66 at codes 00 and 01, and 0.87 or more at codes 10 and 11. The
-report's corner tables give these return peaks for every code, at schematic
-level and extracted. No locked row measures these return pulses, because
-pulse_amplitude takes the pulse of the bit's own edge. They stand in
-signoff/pending as ``study:one_ui_bit_at_ss``.
+55 to 86 ps there on the extracted path (62 to 95 ps at schematic level), and
+each output turns back before it has settled, so the bit fades on its way to
+y3. The falling-edge pulse at the end of a 010 bit then peaks at 0.000 to
+0.729 of VDD (0.000 to 0.015 at schematic level), and at code 01 at no more
+than 0.008. A one-UI low bit passes only in part. The rising-edge pulse at its
+end peaks at 0.42 to 0.47 of VDD at code 00 and at 0.84 to 0.95 at code 01,
+and at 0.97 or more at codes 10 and 11. At schematic level code 01 was the
+weakest (0.19 to 0.23), and code 00 reached 0.90 to 0.93. The second pulse of
+each pattern is the study's target "lowest peak of both pulses", and the
+report's corner tables give it for every code and corner, with a column that
+says whether both pulses of each pattern reach 0.90 of VDD. It stands in
+signoff/pending as ``study:both_pulses_090``, and the locked row
+pulse_amplitude, which takes the lower of both pulses, is unmet at ss for the
+same reason.
 
 What the study leaves out
 -------------------------
 
-Only DLYP_X1 is drawn. NAND2_X2, NOR2_X2 and BUF_X2 run at schematic level,
-where each finger is a device of its own and the kit's model gives it full,
-unshared source and drain areas, and the drawn cells will share diffusion
-between fingers. The extracted DLYP_X1 has its wiring capacitance but no
-wiring resistance. The wire loads between cells are assumed, not extracted,
-and the block's routed loads are compared with them only in step 2.
+The wire loads between the cells are assumed, not extracted, and the block's
+routed loads are compared with them only in step 2. The driver is the study's
+own INV_X2 at schematic level, in place of the block's BUF_X2. The extracted
+netlists come from Magic through ``signoff extract``, and no second extractor
+was run on them.

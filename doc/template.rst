@@ -164,7 +164,10 @@ bar would run into another net's metal, and when any two nets end up closer
 than 0.18 um in Metal1. Each signal strap is widened, where needed, to cover
 a Metal2 track with room for a Via1, and its label sits on that track. The
 nearest track is taken unless the widened strap would come within 0.18 um of
-another net, and then the next nearest.
+another net, or leave a gap or notch under 0.18 um in its own net's Metal1,
+and then the next nearest. A net with several vertical runs tries its longest
+first. The build also stops where any net's own Metal1 leaves such a gap or
+notch.
 
 Routes and poly
 ---------------
@@ -221,11 +224,38 @@ their poly rises to B1N's run on ``hp2``. A, Y and the footer and header
 nodes stay in Metal1 and diffusion, and only the code nets, which are static
 while the chain runs, pass through poly.
 
+The pulse gates NAND2_X2 and NOR2_X2 need the same jumper. Each input of the
+stacked side has two fingers, and they stand on both sides of the other
+input's (B A A B), with the output between the two A fingers:
+
+.. figure:: pictures/NAND2_X2.png
+   :width: 60%
+
+   NAND2_X2 (7 sites), drawn from ``build/gds/NAND2_X2.gds`` by
+   ``make pictures``. The jumper of B runs across the cell between the middle
+   bars, under the straps of A and Y, with a contact at each of B's three
+   columns.
+
+.. code-block:: yaml
+
+   rows:
+     n: VSS mnb1< ~x1 mna1< Y mna2^ ~x2 mnb2> VSS
+     p: . . VDD mpa< Y mpb> VDD . .
+   routes:
+     B: [0n 0t2 ~6t2 ~8t2 8n, 6t2 6p]
+
+A crosses the middle bars at column 2 and Y at column 4, so B runs from its
+pad at column 0 in poly along ``t2`` under both straps, lands at column 6 to
+rise to the PMOS pad, and goes on to its pad at column 8. NOR2_X2 is the same
+with the rows exchanged. The two stacks share no diffusion, so each has its own
+middle node (x1 and x2), in the netlist as in the layout.
+
 The generator stops the build, with the cell and the net named, when a route
 reaches a column where the net has no contact or pad, when a poly run ends on
 another net's gate, comes within 0.07 um of Activ or within 0.18 um of another
-net's poly, and when a net's Metal1 and poly, joined at their contacts, are in
-more than one piece.
+net's poly, when the Metal1 landing of a jumper's contact comes within 0.18 um
+of another net (the jumper has no room), and when a net's Metal1 and poly,
+joined at their contacts, are in more than one piece.
 
 Sticks
 ------

@@ -20,7 +20,11 @@ KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF_NAME
 KIT_CELLS = {
     "INV_X1": [("sg13g2_inv_1",)],
     "NAND2_X1": [("sg13g2_nand2_1",)],
+    "NOR2_X1": [("sg13g2_nor2_1",)],
     "DLYP_X1": [("sg13g2_dlygate4sd1_1",), ("sg13g2_inv_1",) * 3],
+    "NAND2_X2": [("sg13g2_nand2_2",)],
+    "NOR2_X2": [("sg13g2_nor2_2",)],
+    "BUF_X2": [("sg13g2_buf_2",)],
     "TIEHL": [("sg13g2_tiehi", "sg13g2_tielo")],
     "FILL1": [("sg13g2_fill_1",)],
     "TAP": [()],

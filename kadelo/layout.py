@@ -81,7 +81,8 @@ class Drawing:
         self.poly = {}               # net: Region of its gates, pads and poly runs
         self.poly_contacts = {}      # net: [Box] of contacts from poly to Metal1
         self.runs = db.Region()      # poly runs of routes
-        self.pins = []               # (net, x, y1, y2) of a vertical strap to widen into a pin
+        self.landings = []           # (net, column, level, Box) of Metal1 where a poly run meets a contact
+        self.pins = []               # (net, [(x, y1, y2)]): the vertical straps that may take a net's pin, best first
         self.labels = []
 
     def add(self, layer, x1, y1, x2, y2):
@@ -393,12 +394,14 @@ def draw_metal(drawing, stick, netlist, centres, pads, diffusion, hosts):
             draw_route(drawing, stick, netlist, net, terminals[net], centres)
         else:
             route(drawing, stick, netlist, net, terminals, hosts)
+    check_landings(drawing, stick)
     place_pins(drawing, stick, drawing.pins)
     pinned = {net for net, *_ in drawing.pins}
     for port in netlist.ports:
         if port not in sticks.RAILS and port not in pinned:
             raise BuildError(f"{stick.cell}: port {port} has no Metal1 strap to take its pin")
     check_net_spacing(stick, drawing.metal, t.M1_SPACE, "Metal1")
+    check_notches(stick, drawing.metal, t.M1_SPACE, "Metal1")
     check_poly(drawing, stick)
     check_joined(drawing, stick)
 
@@ -435,32 +438,42 @@ def route(drawing, stick, netlist, net, terminals, hosts):
     y1, y2 = min(low for low, _ in reach), max(high for _, high in reach)
     drawing.wire(net, x - half, y1, x + half, y2)
     if net in netlist.ports:
-        drawing.pins.append((net, x, y1, y2))
+        drawing.pins.append((net, [(x, y1, y2)]))
 
 
 def place_pins(drawing, stick, pins):
-    """Widens each pin's strap over the nearer of its two nearest Metal2 tracks that keeps M1_SPACE
-    to every other net, so that a Via1 fits, and labels it there."""
+    """Widens a strap of each pin over the nearer of its two nearest Metal2 tracks, so that a Via1
+    fits, and labels it there. The widened strap keeps M1_SPACE to every other net and leaves no
+    notch in its own; the first strap of the pin's list that has such a track takes it."""
     half = t.M1_WIDTH / 2
     via = t.VIA1 / 2 + t.VIA1_ENCLOSURE
-    for net, x, y1, y2 in pins:
-        if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
-            raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
+    for net, straps in pins:
         others = db.Region()
         for other, region in drawing.metal.items():
             if other != net:
                 others += region
-        below = t.M2_OFFSET + math.floor((x - t.M2_OFFSET) / t.M2_PITCH + 1e-9) * t.M2_PITCH
-        tracks = [track for track in (below, below - t.M2_PITCH, below + t.M2_PITCH) if abs(track - x) < t.M2_PITCH + 1e-9]
-        tracks.sort(key=lambda track: abs(track - x))
-        for track in tracks:
-            strap = box(min(x - half, round(track - via, 3)), y1, max(x + half, round(track + via, 3)), y2)
-            if too_close(others, db.Region(strap), t.M1_SPACE) is None:
-                drawing.metal[net].insert(strap)
-                drawing.labels.append((net, round(track, 3), grid((y1 + y2) / 2)))
+        for x, y1, y2 in straps:
+            if y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9:
+                continue
+            below = t.M2_OFFSET + math.floor((x - t.M2_OFFSET) / t.M2_PITCH + 1e-9) * t.M2_PITCH
+            tracks = [track for track in (below, below - t.M2_PITCH, below + t.M2_PITCH) if abs(track - x) < t.M2_PITCH + 1e-9]
+            tracks.sort(key=lambda track: abs(track - x))
+            placed = False
+            for track in tracks:
+                strap = box(min(x - half, round(track - via, 3)), y1, max(x + half, round(track + via, 3)), y2)
+                if too_close(others, db.Region(strap), t.M1_SPACE) is None \
+                        and notch(drawing.metal[net] + db.Region(strap), t.M1_SPACE) is None:
+                    drawing.metal[net].insert(strap)
+                    drawing.labels.append((net, round(track, 3), grid((y1 + y2) / 2)))
+                    placed = True
+                    break
+            if placed:
                 break
         else:
-            raise BuildError(f"{stick.cell}: pin {net} at x = {x:.3f} um can't be widened over a Metal2 track "
+            if all(y2 - y1 < t.VIA1 + 2 * t.VIA1_ENDCAP - 1e-9 for _, y1, y2 in straps):
+                raise BuildError(f"{stick.cell}: pin {net} is too short for a Via1")
+            where = " or ".join(f"{x:.3f}" for x, _, _ in straps)
+            raise BuildError(f"{stick.cell}: pin {net} at x = {where} um can't be widened over a Metal2 track "
                              f"clear of the other nets")
 
 
@@ -500,8 +513,7 @@ def draw_route(drawing, stick, netlist, net, own, centres):
     if net in netlist.ports:
         if not straps:
             raise BuildError(f"{stick.cell}: route {net} has no vertical run for its pin")
-        _, x, y1, y2 = max(straps)
-        drawing.pins.append((net, x, y1, y2))
+        drawing.pins.append((net, [(x, y1, y2) for _, x, y1, y2 in sorted(straps, reverse=True)]))
 
 
 def draw_run(drawing, stick, net, start, end, centres):
@@ -523,7 +535,9 @@ def draw_run(drawing, stick, net, start, end, centres):
             continue
         middle = (low + high) / 2
         drawing.poly_contact(net, x - t.CONT / 2, middle - t.CONT / 2)
-        drawing.wire(net, x - t.CONT / 2 - t.M1_ENDCAP, middle - t.CONT / 2, x + t.CONT / 2 + t.M1_ENDCAP, middle + t.CONT / 2)
+        landing = (x - t.CONT / 2 - t.M1_ENDCAP, middle - t.CONT / 2, x + t.CONT / 2 + t.M1_ENDCAP, middle + t.CONT / 2)
+        drawing.wire(net, *landing)
+        drawing.landings.append((net, point.column, point.level, box(*landing)))
         edges.append((x - reach, x + reach))
     x1, x2 = min(edge[0] for edge in edges), max(edge[1] for edge in edges)
     drawing.gate(net, x1, low, x2, high)
@@ -584,6 +598,21 @@ def too_close(a, b, space):
     return None if pairs.is_empty() else pairs.bbox()
 
 
+def notch(region, space):
+    """The box where a net's own merged shapes come closer than space, across a gap or a notch, or None."""
+    pairs = region.merged().space_check(nm(space))
+    return None if pairs.is_empty() else pairs.bbox()
+
+
+def check_notches(stick, regions, space, layer):
+    """Stops the build where one net's shapes on a layer leave a gap or notch narrower than space."""
+    for net in sorted(regions):
+        close = notch(regions[net], space)
+        if close is not None:
+            raise BuildError(f"{stick.cell}: the {layer} of {net} comes within {space} um of itself "
+                             f"near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+
+
 def closest_nets(regions, space):
     """The first two nets, by name, whose regions come within space, with where; or None."""
     nets = sorted(regions)
@@ -602,6 +631,16 @@ def check_net_spacing(stick, regions, space, layer):
         name, other, close = found
         raise BuildError(f"{stick.cell}: the {layer} of {name} and {other} come within {space} um of each other "
                          f"near x = {close.center().x / 1000:.3f}, y = {close.center().y / 1000:.3f} um")
+
+
+def check_landings(drawing, stick):
+    """Stops the build where the contact that ends a poly jumper has no room, because another
+    net's Metal1 lies within M1_SPACE of its landing."""
+    for net, column, level, landing in drawing.landings:
+        for other in sorted(set(drawing.metal) - {net}):
+            if too_close(drawing.metal[other], db.Region(landing), t.M1_SPACE) is not None:
+                raise BuildError(f"{stick.cell}: the poly jumper of {net} has no room for its contact at column "
+                                 f"{column} on {level}: the Metal1 of {other} comes within {t.M1_SPACE} um")
 
 
 def check_poly(drawing, stick):

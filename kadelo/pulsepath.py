@@ -23,7 +23,8 @@ INPUTS = ("kadelo/__init__.py", "cells/DLYP_X1/netlist.py", "cells/NAND2_X2/netl
           "cells/NOR2_X2/netlist.py", "cells/BUF_X2/netlist.py", "cells/INV_X1/netlist.py",
           "studies/pulse_path/cells/INV_X2/netlist.py", "studies/pulse_path/study.toml", "kadelo/devices.py",
           "kadelo/netlist.py", "kadelo/cdl.py", "kadelo/pulsepath.py", "kadelo/spice.py",
-          "cells/DLYP_X1/stick.yaml", "kadelo/stick.py", "kadelo/layout.py", "kadelo/template.py")
+          "cells/DLYP_X1/stick.yaml", "cells/NAND2_X2/stick.yaml", "cells/NOR2_X2/stick.yaml",
+          "cells/BUF_X2/stick.yaml", "kadelo/stick.py", "kadelo/layout.py", "kadelo/template.py")
 
 
 Corner = spice.Corner
@@ -80,7 +81,8 @@ TARGETS = (
     # name, figure, sense, limit, unit
     ("code-11 wider port pulse", "fastest_width_ps", "max", 150.0, "ps"),
     ("narrowest port pulse", "width_min_ps", "min", 20.0, "ps"),
-    ("lowest pattern peak", "peak_min_ratio", "min", 0.90, "of VDD"),
+    ("lowest first-pulse peak", "peak_min_ratio", "min", 0.90, "of VDD"),
+    ("lowest peak of both pulses", "both_min_ratio", "min", 0.90, "of VDD"),
     ("middle-stage least step", "step_min_ps", "min", 1.2, "ps"),
     ("chain least step", "chain_step_min_ps", "min_exclusive", 0.0, "ps"),
 )
@@ -104,6 +106,7 @@ class Design:
     note: str = ""
     chain: tuple = ("DLYP_X1", "DLYP_X1", "DLYP_X1")
     extracted: tuple = ()  # cells taken from the netlists that signoff extract writes
+    extracted_dir: str = "build/extracted"
 
 
 # cells of the path, the cells a data delay may use, and the study's own driver
@@ -112,7 +115,11 @@ DELAY_CELLS = {"BUF_X2": False, "INV_X1": True}
 DRIVER = "INV_X2"
 DRIVER_DIR = STUDY_DIR / "cells"
 DESIGN_KEYS = {"name", "sizes", "nand_din", "nor_din", "data_delay", "nand_delay", "nor_delay", "note", "chain"}
-EXTRACTED_KEYS = {"name", "cells", "note"}
+EXTRACTED_KEYS = {"name", "cells", "note", "folder"}
+
+# the corner of the side-by-side table of schematic and extracted paths
+SIDE_CORNER = "ss_1p08V_27C"
+PATTERNS = (("p010", "rise_n", "fall"), ("p101", "fall", "rise_n"))
 DELAY_KEYS = ("data_delay", "nand_delay", "nor_delay")
 
 
@@ -277,7 +284,7 @@ def run_one(run_dir, text, init, vdd, where, ngspice="ngspice"):
     return figures
 
 
-def netlists_for(design, folder, extracted_dir=EXTRACTED_DIR):
+def netlists_for(design, folder, extracted_dir=None):
     """CDL of each cell at the design's sizes, through the project's CDL writer, parsed back;
     the design's extracted cells then come from the netlists that signoff extract wrote."""
     from kadelo import netlist as writer
@@ -288,7 +295,7 @@ def netlists_for(design, folder, extracted_dir=EXTRACTED_DIR):
         text = writer.cdl_text(cell, sizes=sizes)
         (folder / f"{cell}.cdl").write_text(text)
         found[cell] = cdl.parse(text, cell)
-    use_extracted(found, design.extracted, folder, extracted_dir)
+    use_extracted(found, design.extracted, folder, extracted_dir or ROOT / design.extracted_dir)
     text = writer.cdl_text(DRIVER, DRIVER_DIR)
     (folder / f"{DRIVER}.cdl").write_text(text)
     found[DRIVER] = cdl.parse(text, DRIVER)
@@ -381,12 +388,16 @@ def summary(results, corners=CORNERS):
         codes = results[corner.name]
         widths = {code: [codes[code]["width_rise_n_ps"], codes[code]["width_fall_ps"]] for code in CODES}
         peaks = [codes[code][f"peak_{port}_ratio"] for code in CODES for port in PORTS]
+        fastest = max(widths["11"])
         per_corner[corner.name] = {
-            "fastest_width_ps": max(widths["11"]),
+            "fastest_width_ps": fastest,
             "width_min_ps": min(min(pair) for pair in widths.values()),
             "width_max_ps": max(max(pair) for pair in widths.values()),
             "peak_min_ratio": min(peaks),
             "return_min_ratio": min(codes[code][f"return_{port}_ratio"] for code in CODES for port in PORTS),
+            "both_min_ratio": min(min(pair) for code in CODES for pair in pattern_peaks(codes[code]).values()),
+            "rate_gbps": 1000.0 / fastest if fastest > 0 else None,
+            "fit_codes": [code for code in reversed(CODES) if all(0 < width <= UI_PS for width in widths[code])],
             "step_min_ps": min(min(steps({code: codes[code][f"middle_{edge}_ps"] for code in CODES}))
                                for edge in ("rise", "fall")),
             "chain_step_min_ps": min(min(steps({code: codes[code][f"chain_{edge}_ps"] for code in CODES}))
@@ -404,6 +415,23 @@ def summary(results, corners=CORNERS):
             met = value > limit
         worst[figure] = {"value": value, "corner": where, "met": met}
     return per_corner, worst
+
+
+def pattern_peaks(figures):
+    """The peaks of the two pulses of each pattern, the one that the bit's first edge fires first."""
+    return {pattern: (figures[f"peak_{port}_ratio"], figures[f"return_{other}_ratio"])
+            for pattern, port, other in PATTERNS}
+
+
+def peak_misses(results, limit=0.90, corners=CORNERS):
+    """Every corner, code and pattern where either pulse peaks under limit, with both peaks."""
+    found = []
+    for corner in corners:
+        for code in CODES:
+            for pattern, (first, second) in pattern_peaks(results[corner.name][code]).items():
+                if min(first, second) < limit:
+                    found.append((corner.name, code, pattern[1:], first, second))
+    return found
 
 
 def planted_swaps(shipped, planted, corners=CORNERS):
@@ -425,29 +453,75 @@ def planted_swaps(shipped, planted, corners=CORNERS):
 def corner_table(corner, codes, suffix=""):
     lines = [f"### {corner.name}{suffix}", "",
              "| Code | Chain, din rise (ps) | Chain, din fall (ps) | Middle, out rise (ps) | Middle, out fall (ps) "
-             "| rise_n width (ps) | fall width (ps) | rise_n peak, 010 | fall peak, 101 | fall return, 010 | rise_n return, 101 |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "| rise_n width (ps) | fall width (ps) | rise_n peak, 010 | fall peak, 101 | fall return, 010 | rise_n return, 101 "
+             "| Both pulses at least 0.90 |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for code in CODES:
         f = codes[code]
+        short = [pattern[1:] for pattern, pair in pattern_peaks(f).items() if min(pair) < 0.90]
         lines.append(f"| {code} | {f['chain_rise_ps']:.1f} | {f['chain_fall_ps']:.1f} | {f['middle_rise_ps']:.2f} "
                      f"| {f['middle_fall_ps']:.2f} | {f['width_rise_n_ps']:.1f} | {f['width_fall_ps']:.1f} "
                      f"| {f['peak_rise_n_ratio']:.3f} | {f['peak_fall_ratio']:.3f} | {f['return_fall_ratio']:.3f} "
-                     f"| {f['return_rise_n_ratio']:.3f} |")
+                     f"| {f['return_rise_n_ratio']:.3f} | {'no, ' + ' and '.join(short) if short else 'yes'} |")
     return lines
 
 
+def format_rate(rate):
+    return "no pulse" if rate is None else f"{rate:.2f}"
+
+
+def format_codes(codes):
+    return ", ".join(codes) if codes else "none"
+
+
 def summary_table(results, per_corner, corners=CORNERS):
-    """One line for each corner: the chain at codes 11 and 00 after a rising din, and each target's figure."""
+    """One line for each corner: the chain at codes 11 and 00 after a rising din, each target's figure,
+    the highest data rate at which the code-11 pulse fits one unit interval, and the codes whose
+    pulses fit one unit interval at 6 Gb/s."""
     lines = ["| Corner | Chain, code 11 (ps) | Chain, code 00 (ps) | Wider code-11 pulse (ps) | Narrowest pulse (ps) "
-             "| Widest pulse (ps) | Lowest pattern peak | Lowest return peak | Middle least step (ps) "
-             "| Chain least step (ps) |", "|" + " --- |" * 10]
+             "| Widest pulse (ps) | Lowest first-pulse peak | Lowest peak of both pulses | Middle least step (ps) "
+             "| Chain least step (ps) | Highest rate, code 11 (Gb/s) | Codes within one UI at 6 Gb/s |",
+             "|" + " --- |" * 12]
     for corner in corners:
         codes, entry = results[corner.name], per_corner[corner.name]
         lines.append(f"| {corner.name} | {codes['11']['chain_rise_ps']:.1f} | {codes['00']['chain_rise_ps']:.1f} "
                      f"| {entry['fastest_width_ps']:.1f} | {entry['width_min_ps']:.1f} | {entry['width_max_ps']:.1f} "
-                     f"| {entry['peak_min_ratio']:.3f} | {entry['return_min_ratio']:.3f} | {entry['step_min_ps']:.2f} "
-                     f"| {entry['chain_step_min_ps']:.2f} |")
+                     f"| {entry['peak_min_ratio']:.3f} | {entry['both_min_ratio']:.3f} | {entry['step_min_ps']:.2f} "
+                     f"| {entry['chain_step_min_ps']:.2f} | {format_rate(entry['rate_gbps'])} "
+                     f"| {format_codes(entry['fit_codes'])} |")
     return lines
+
+
+SIDE_ROWS = (
+    ("Chain, code 11, din rise (ps)", lambda codes, entry: f"{codes['11']['chain_rise_ps']:.1f}"),
+    ("Chain, code 00, din rise (ps)", lambda codes, entry: f"{codes['00']['chain_rise_ps']:.1f}"),
+    ("Wider code-11 pulse (ps)", lambda codes, entry: f"{entry['fastest_width_ps']:.1f}"),
+    ("Narrowest pulse (ps)", lambda codes, entry: f"{entry['width_min_ps']:.1f}"),
+    ("Widest pulse (ps)", lambda codes, entry: f"{entry['width_max_ps']:.1f}"),
+    ("Lowest first-pulse peak", lambda codes, entry: f"{entry['peak_min_ratio']:.3f}"),
+    ("Lowest peak of both pulses", lambda codes, entry: f"{entry['both_min_ratio']:.3f}"),
+    ("Middle least step (ps)", lambda codes, entry: f"{entry['step_min_ps']:.2f}"),
+    ("Chain least step (ps)", lambda codes, entry: f"{entry['chain_step_min_ps']:.2f}"),
+    ("Highest rate, code 11 (Gb/s)", lambda codes, entry: format_rate(entry["rate_gbps"])),
+    ("Codes within one UI at 6 Gb/s", lambda codes, entry: format_codes(entry["fit_codes"])),
+)
+
+
+def side_table(columns, corner=SIDE_CORNER):
+    """The figures of one corner for several runs side by side; columns are (heading, results, per_corner)."""
+    lines = ["| Figure | " + " | ".join(heading for heading, *_ in columns) + " |", "|" + " --- |" * (1 + len(columns))]
+    for label, show in SIDE_ROWS:
+        lines.append(f"| {label} | " + " | ".join(show(results[corner], per_corner[corner])
+                                                for _, results, per_corner in columns) + " |")
+    return lines
+
+
+def misses_table(misses, limit=0.90):
+    if not misses:
+        return [f"Both pulses of every pattern peak at {limit:.2f} of VDD or more at every corner and code."]
+    return [f"| Corner | Code | Pattern | First pulse | Second pulse |", "| --- | --- | --- | --- | --- |",
+            *(f"| {corner} | {code} | {pattern} | {first:.3f} | {second:.3f} |"
+              for corner, code, pattern, first, second in misses)]
 
 
 def format_value(figure, value):
@@ -524,20 +598,24 @@ def load_study(path):
 
 
 def load_extracted(path, shipped):
-    """The shipped design with the cells of the study file's [extracted] table taken from their
-    extracted netlists, or None where it has none."""
-    entry = read_study(path).get("extracted")
-    if entry is None:
-        return None
-    unknown = set(entry) - EXTRACTED_KEYS
-    cells = entry.get("cells")
-    if unknown or "name" not in entry or not isinstance(cells, list) or not cells:
-        raise BuildError(f"{path}: [extracted] needs a name and a list of cells, and has no other keys "
-                         f"(found {sorted(unknown)})")
-    bad = [cell for cell in cells if cell not in PATH_CELLS]
-    if bad:
-        raise BuildError(f"{path}: [extracted] names {bad[0]}, which is not a cell of the path")
-    return dataclasses.replace(shipped, name=entry["name"], note=entry.get("note", ""), extracted=tuple(cells))
+    """The shipped design once for each [[extracted]] table of the study file, with the cells it
+    names taken from the extracted netlists in its folder; the first is the study's extracted path."""
+    entries = read_study(path).get("extracted", [])
+    if not isinstance(entries, list):
+        raise BuildError(f"{path}: extracted must be an array of tables, [[extracted]]")
+    found = []
+    for entry in entries:
+        unknown = set(entry) - EXTRACTED_KEYS
+        cells = entry.get("cells")
+        if unknown or "name" not in entry or not isinstance(cells, list) or not cells:
+            raise BuildError(f"{path}: [[extracted]] needs a name and a list of cells, and has no other keys "
+                             f"than {', '.join(sorted(EXTRACTED_KEYS))} (found {sorted(unknown)})")
+        bad = [cell for cell in cells if cell not in PATH_CELLS]
+        if bad:
+            raise BuildError(f"{path}: [[extracted]] names {bad[0]}, which is not a cell of the path")
+        found.append(dataclasses.replace(shipped, name=entry["name"], note=entry.get("note", ""), extracted=tuple(cells),
+                                         extracted_dir=entry.get("folder", Design.extracted_dir)))
+    return found
 
 
 def planted(shipped):
@@ -574,11 +652,11 @@ def main(argv=None):
             tried = [entry for entry in tried if entry.name in args.tried]
         found = {}
         for part, designs in (("shipped", [shipped]), ("planted", [planted(shipped)]), ("tried", tried),
-                              ("extracted", [extracted] if extracted else [])):
+                              ("extracted", extracted)):
             if part not in parts:
                 continue
             for number, entry in enumerate(designs):
-                folder = args.out / part / (str(number) if part == "tried" else "")
+                folder = args.out / part / (str(number) if part in ("tried", "extracted") else "")
                 results = run_design(entry, folder, args.workers, pdk_root)
                 per_corner, worst = summary(results)
                 found.setdefault(part, []).append((entry, results, per_corner, worst))
@@ -634,13 +712,14 @@ def read_inputs(text):
     return found
 
 
-def extracted_table(found, folder=EXTRACTED_DIR):
+def extracted_table(found, root=ROOT):
     """The SHA-256 of each extracted netlist that a run of this report read."""
-    cells = sorted({cell for entries in found.values() for entry, *_ in entries for cell in entry.extracted})
-    if not cells:
+    paths = sorted({f"{entry.extracted_dir}/{cell}.spice" for entries in found.values() for entry, *_ in entries
+                    for cell in entry.extracted})
+    if not paths:
         return []
     return ["| Extracted netlist | SHA-256, first 16 digits |", "| --- | --- |",
-            *(f"| build/extracted/{cell}.spice | {digest(Path(folder) / f'{cell}.spice')} |" for cell in cells)]
+            *(f"| {path} | {digest(Path(root) / path)} |" for path in paths)]
 
 
 def compare_table(schematic, extracted, corners=CORNERS):
@@ -684,12 +763,20 @@ def write_report(found, path, inputs, extracted_inputs=()):
         lines.append("")
     if "extracted" in found:
         entry, results, per_corner, worst = found["extracted"][0]
-        lines += ["## Extracted cells", "",
-                  f"The shipped design with {', '.join(entry.extracted)} from its extracted netlist "
-                  f"({entry.name}). {entry.note}".strip(), "", *targets_table(worst), "",
-                  "### Every corner, extracted", "", *summary_table(results, per_corner), ""]
+        lines += ["## Extracted path", "",
+                  f"The shipped design with {', '.join(entry.extracted)} taken from the netlists in "
+                  f"{entry.extracted_dir} ({entry.name}). {entry.note}".strip(), "", *targets_table(worst), "",
+                  "### Every corner, extracted", "", *summary_table(results, per_corner), "",
+                  "### Pattern peaks under 0.90 of VDD, extracted", "", *misses_table(peak_misses(results)), ""]
+        columns = [("Schematic", *found["shipped"][0][1:3])] if "shipped" in found else []
+        columns += [(other.name, other_results, other_per_corner)
+                    for other, other_results, other_per_corner, _ in found["extracted"][1:]]
+        if columns:
+            lines += [f"### Schematic and extracted at {SIDE_CORNER}", "",
+                      *side_table([*columns, (entry.name, results, per_corner)]), ""]
         if "shipped" in found:
-            lines += ["### Schematic and extracted", "", *compare_table(found["shipped"][0][2], per_corner), ""]
+            lines += ["### Schematic and extracted at every corner", "",
+                      *compare_table(found["shipped"][0][2], per_corner), ""]
         for corner in CORNERS:
             lines += corner_table(corner, results[corner.name], ", extracted") + [""]
     if "tried" in found:

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -15,6 +16,8 @@ DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 HEADER = "#%lvsdb-klayout"
 TIMEOUT = 600
 MATCH = db.NetlistCrossReference.Match
+WARNED = db.NetlistCrossReference.MatchWithWarning
+AMBIGUOUS = re.compile(r"Matching nets (\S+) vs\. (\S+) from an ambiguous group of nets")
 
 
 def run(cell, build, folder, deck, python, timeout=TIMEOUT):
@@ -56,8 +59,8 @@ def judge(report, cell, devices):
     report = Path(report)
     if not report.is_file():
         raise BuildError(f"{cell}: no LVS database at {report}")
-    with open(report, errors="replace") as file:
-        first = file.readline().strip()
+    text = report.read_text(errors="replace")
+    first = text.split("\n", 1)[0].strip()
     if first != HEADER:
         raise BuildError(f"{cell}: {report} is no KLayout LVS database")
 
@@ -90,11 +93,15 @@ def judge(report, cell, devices):
                  if cell in (pair.first() and pair.first().name, pair.second() and pair.second().name)), None)
     if pair is None:
         raise BuildError(f"{cell}: LVS database {report} has no circuit pair for {cell}")
+    # Symmetric nets, such as the middle nodes of the two stacks of a B A A B gate, are paired
+    # by a choice that KLayout logs as a warning. Such a pair matches; any other warning does not.
+    ambiguous = set(AMBIGUOUS.findall(text))
     faults = []
     for kind, pairs in (("device", xref.each_device_pair(pair)), ("net", xref.each_net_pair(pair)),
                         ("pin", xref.each_pin_pair(pair))):
         for item in pairs:
-            if item.status() != MATCH or item.first() is None or item.second() is None:
+            chosen = kind == "net" and item.status() == WARNED and (name(item.first()), name(item.second())) in ambiguous
+            if (item.status() != MATCH and not chosen) or item.first() is None or item.second() is None:
                 faults.append(f"{kind} {name(item.first())}/{name(item.second())} {item.status()}")
     matched = sum(1 for item in xref.each_device_pair(pair) if item.status() == MATCH)
     if pair.status() == MATCH and not faults and matched:

@@ -23,25 +23,38 @@ def subckts(text):
 
 # stand-in cells
 
+def netlists_only(tmp_path, drawn=("DLYP_X1",)):
+    """A cells folder with the path cells, where only those in drawn keep their stick."""
+    cells = tmp_path / "cells"
+    for cell in ("DLYP_X1", "NAND2_X2", "NOR2_X2", "BUF_X2"):
+        shutil.copytree(ROOT / "cells" / cell, cells / cell)
+        if cell not in drawn:
+            (cells / cell / "stick.yaml").unlink()
+    return cells
+
+
 def test_standins_hold_the_undrawn_path_cells_and_the_driver(tmp_path):
     out = tmp_path / "cells.sp"
-    result = standins(out)
+    result = standins(out, "--cells", str(netlists_only(tmp_path)))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert subckts(text) == ["NAND2_X2", "NOR2_X2", "BUF_X2", "INV_X2"]
-    assert "Xmna1 Y A x VSS sg13_lv_nmos w=0.98u l=0.13u" in text
+    assert "Xmna1 Y A x1 VSS sg13_lv_nmos w=0.98u l=0.13u" in text
     assert "make bench-cells" in text.splitlines()[0]
 
 
 def test_a_drawn_cell_is_left_to_signoff(tmp_path):
-    cells = tmp_path / "cells"
-    for cell in ("DLYP_X1", "NAND2_X2", "NOR2_X2", "BUF_X2"):
-        shutil.copytree(ROOT / "cells" / cell, cells / cell)
-    (cells / "NAND2_X2" / "stick.yaml").write_text("sites: 1\n")
     out = tmp_path / "cells.sp"
-    result = standins(out, "--cells", str(cells))
+    result = standins(out, "--cells", str(netlists_only(tmp_path, drawn=("DLYP_X1", "NAND2_X2"))))
     assert result.returncode == 0, result.stderr
     assert subckts(out.read_text()) == ["NOR2_X2", "BUF_X2", "INV_X2"]
+
+
+def test_every_path_cell_is_drawn(tmp_path):
+    out = tmp_path / "cells.sp"
+    result = standins(out)
+    assert result.returncode == 0, result.stderr
+    assert subckts(out.read_text()) == ["INV_X2"]
 
 
 def test_a_path_cell_without_a_netlist_fails(tmp_path):

@@ -310,3 +310,68 @@ def test_closest_nets_named_in_order(order):
     corners = {"A": (0, 0, 160, 1000), "B": (260, 0, 420, 1000), "C": (470, 0, 630, 1000)}
     found = layout.closest_nets(boxes(**{net: corners[net] for net in order}), 0.18)
     assert found[:2] == ("A", "B")
+
+
+# B A A B: the stacked input crosses the output in a poly jumper between the middle bars
+
+def draw_committed(tmp_path, cases, cell, stick=None):
+    (tmp_path / cell).mkdir(exist_ok=True)
+    (tmp_path / cell / "stick.yaml").write_text(stick or (ROOT / "cells" / cell / "stick.yaml").read_text())
+    return layout.generate(cell, cases / "pulse_path" / f"{cell}.cdl", folder=tmp_path)
+
+
+@pytest.mark.parametrize("cell", ["NAND2_X2", "NOR2_X2"])
+def test_stacked_input_crosses_the_output(tmp_path, cases, cell):
+    drawn = draw_committed(tmp_path, cases, cell)
+    assert set(labels(drawn, cell)) == {"A", "B", "Y", "VDD", "VSS"}
+    poly, contacts = region(drawn, cell, (5, 0)), region(drawn, cell, (6, 0))
+    low, high = (template.nm(value) for value in template.JUMPER_POLY)
+    jumper = (poly & db.Region(db.Box(0, low, 3360, high))).interacting(contacts)
+    assert jumper.count() == 1 and (contacts & jumper).count() == 3
+    # Y's strap runs over the jumper without a contact, and B's Metal1 comes in three pieces
+    # that only the jumper joins
+    output = pieces(drawn, cell, "Y")
+    assert not (output & jumper).is_empty() and (output & jumper & contacts).is_empty()
+    metal = region(drawn, cell, (8, 0))
+    assert metal.interacting(contacts & jumper).count() == 3
+
+
+def test_pin_keeps_clear_of_its_own_jumper_landing(tmp_path, cases):
+    # B's strap beside the landing at column 6 would leave 0.165 um of notch if widened into its pin
+    drawn = draw_committed(tmp_path, cases, "NAND2_X2")
+    assert labels(drawn, "NAND2_X2")["B"].x == 720
+    metal = region(drawn, "NAND2_X2", (8, 0))
+    assert metal.space_check(template.nm(template.M1_SPACE)).is_empty()
+
+
+def test_jumper_without_room_for_its_contact(tmp_path, cases):
+    stick = (ROOT / "cells" / "NAND2_X2" / "stick.yaml").read_text().replace("~6t2 ~8t2 8n, 6t2 6p", "~4t2 ~8t2 8n, 6t2 6p")
+    with pytest.raises(BuildError, match="NAND2_X2: the poly jumper of B has no room for its contact at column 4 "
+                                         "on t2: the Metal1 of Y comes within 0.18 um"):
+        draw_committed(tmp_path, cases, "NAND2_X2", stick)
+
+
+@pytest.mark.parametrize("gap, fails", [(180, False), (179, True)])
+def test_jumper_landing_at_the_metal1_space(gap, fails):
+    drawing = layout.Drawing("CELL")
+    drawing.metal = boxes(B=(0, 2380, 260, 2540), Y=(260 + gap, 1500, 420 + gap, 3400))
+    drawing.landings = [("B", 3, "t2", db.Box(0, 2380, 260, 2540))]
+    stick = type("Stick", (), {"cell": "CELL"})
+    if fails:
+        with pytest.raises(BuildError, match="CELL: the poly jumper of B has no room for its contact at column 3"):
+            layout.check_landings(drawing, stick)
+    else:
+        layout.check_landings(drawing, stick)
+
+
+@pytest.mark.parametrize("gap, fails", [(180, False), (179, True)])
+def test_notch_in_one_net(gap, fails):
+    # two straps of Y joined at the top, with a notch of gap between them
+    metal = db.Region(db.Box(0, 0, 160, 1000)) + db.Region(db.Box(160 + gap, 0, 320 + gap, 1000)) \
+        + db.Region(db.Box(0, 1000, 320 + gap, 1160))
+    stick = type("Stick", (), {"cell": "CELL"})
+    if fails:
+        with pytest.raises(BuildError, match="CELL: the Metal1 of Y comes within 0.18 um of itself"):
+            layout.check_notches(stick, {"Y": metal}, 0.18, "Metal1")
+    else:
+        layout.check_notches(stick, {"Y": metal}, 0.18, "Metal1")

@@ -27,8 +27,9 @@ def square(edges, start_high=False, step=1.0, stop=pp.STOP_PS):
     return time, values
 
 
-def path_waves(chain=90.0, stage=30.0, width=60.0, squash_fall=False):
-    """Waves of a path whose din follows EDGES, each stage inverting."""
+def path_waves(chain=90.0, stage=30.0, width=60.0, squash_fall=False, returns=False):
+    """Waves of a path whose din follows EDGES, each stage inverting; with returns, each pattern's
+    bit end fires the other port's pulse too."""
     din_edges = [pp.EDGES["rise"], pp.EDGES["fall"], pp.EDGES["p010"], pp.EDGES["p010"] + pp.UI_PS,
                  pp.EDGES["p101"] - pp.WINDOW_PS / 2, pp.EDGES["p101"], pp.EDGES["p101"] + pp.UI_PS]
     time, din = square(din_edges)
@@ -41,6 +42,10 @@ def path_waves(chain=90.0, stage=30.0, width=60.0, squash_fall=False):
                   pp.EDGES["p010"] + 20, pp.EDGES["p010"] + 20 + min(width, pp.UI_PS)]
     fall_edges = [pp.EDGES["fall"] + 20, pp.EDGES["fall"] + 20 + width,
                   pp.EDGES["p101"] + 20, pp.EDGES["p101"] + 20 + min(width, pp.UI_PS)]
+    if returns:
+        end = pp.UI_PS + 20
+        fall_edges[2:2] = [pp.EDGES["p010"] + end, pp.EDGES["p010"] + end + width]
+        rise_edges += [pp.EDGES["p101"] + end, pp.EDGES["p101"] + end + width]
     waves["rise_n"] = square(rise_edges, start_high=True)[1]
     waves["fall"] = square(fall_edges)[1]
     if squash_fall:
@@ -192,6 +197,8 @@ def test_fastest_width_worst_in_either_order(first, last):
     ("width_min_ps", "width_rise_n_ps", 20.0, True),
     ("peak_min_ratio", "peak_fall_ratio", 0.8999, False),
     ("peak_min_ratio", "peak_rise_n_ratio", 0.90, True),
+    ("both_min_ratio", "return_fall_ratio", 0.8999, False),
+    ("both_min_ratio", "return_rise_n_ratio", 0.90, True),
 ])
 def test_limits(figure, name, value, met):
     worst = pp.summary(results({("ss_1p08V_27C", "11"): {name: value}}))[1][figure]
@@ -206,6 +213,74 @@ def test_lowest_peak_in_either_order(first, last):
     worst = pp.summary(found)[1]["peak_min_ratio"]
     assert worst["value"] == 0.89
     assert worst["corner"] == (pp.CORNERS[0] if first < last else pp.CORNERS[-1]).name
+
+
+@pytest.mark.parametrize("first, last", [(0.30, 0.95), (0.95, 0.30)])
+def test_lowest_peak_of_both_pulses_in_either_order(first, last):
+    found = results({(pp.CORNERS[0].name, "01"): {"return_fall_ratio": first},
+                     (pp.CORNERS[-1].name, "01"): {"return_fall_ratio": last}})
+    per_corner, worst = pp.summary(found)
+    assert worst["both_min_ratio"]["value"] == 0.30
+    assert worst["both_min_ratio"]["corner"] == (pp.CORNERS[0] if first < last else pp.CORNERS[-1]).name
+    # the first pulses are whole, so only the new target misses
+    assert worst["peak_min_ratio"]["met"]
+
+
+def test_lost_second_pulse_is_a_miss():
+    # the 010 bit's end fires no falling-edge pulse at all, as at ss
+    waves = path_waves(returns=True)
+    assert pp.measure(waves, VDD, "here")["return_fall_ratio"] == pytest.approx(1.0)
+    start = pp.EDGES["p010"] + pp.UI_PS
+    waves["fall"] = [0.0 if start <= t < pp.EDGES["p010"] + pp.WINDOW_PS else value
+                     for t, value in zip(waves["time"], waves["fall"])]
+    measured = pp.measure(waves, VDD, "here")
+    assert measured["return_fall_ratio"] == 0.0
+    assert measured["peak_rise_n_ratio"] == pytest.approx(1.0)
+    found = results({("ss_1p08V_27C", "11"): measured})
+    assert pp.summary(found)[1]["both_min_ratio"] == {"value": 0.0, "corner": "ss_1p08V_27C", "met": False}
+    misses = pp.peak_misses(found)
+    assert [miss[:3] for miss in misses] == [("ss_1p08V_27C", "11", "010")]
+    assert misses[0][3] == pytest.approx(1.0) and misses[0][4] == 0.0
+    table = pp.corner_table(pp.CORNERS[4], found["ss_1p08V_27C"])
+    assert table[-1].endswith("| no, 010 |") and table[-2].endswith("| yes |")
+    assert pp.misses_table(misses)[2] == "| ss_1p08V_27C | 11 | 010 | 1.000 | 0.000 |"
+
+
+def test_no_misses_is_said():
+    assert pp.peak_misses(results()) == []
+    assert pp.misses_table([])[0].startswith("Both pulses of every pattern peak at 0.90")
+
+
+@pytest.mark.parametrize("rise, fall", [(125.0, 100.0), (100.0, 125.0)])
+def test_data_rate_from_the_wider_code_11_pulse(rise, fall):
+    found = results({("tt_1p20V_27C", "11"): {"width_rise_n_ps": rise, "width_fall_ps": fall}})
+    assert pp.summary(found)[0]["tt_1p20V_27C"]["rate_gbps"] == pytest.approx(8.0)
+
+
+def test_data_rate_without_a_code_11_pulse():
+    found = results({("tt_1p20V_27C", "11"): {"width_rise_n_ps": 0.0, "width_fall_ps": 0.0}})
+    entry = pp.summary(found)[0]["tt_1p20V_27C"]
+    assert entry["rate_gbps"] is None
+    assert pp.format_rate(entry["rate_gbps"]) == "no pulse"
+
+
+@pytest.mark.parametrize("rise, fall, fits", [
+    (166.0, 100.0, True), (100.0, 166.0, True),
+    (167.0, 100.0, False), (100.0, 167.0, False),
+    (0.0, 100.0, False), (100.0, 0.0, False),
+])
+def test_codes_within_one_unit_interval(rise, fall, fits):
+    # every code of the base results fits (at most 110 ps); code 00 is changed here
+    found = results({("tt_1p20V_27C", "00"): {"width_rise_n_ps": rise, "width_fall_ps": fall}})
+    codes = pp.summary(found)[0]["tt_1p20V_27C"]["fit_codes"]
+    assert codes == (["11", "10", "01", "00"] if fits else ["11", "10", "01"])
+
+
+def test_codes_within_one_unit_interval_none():
+    slow = {(pp.CORNERS[0].name, code): {"width_rise_n_ps": 200.0} for code in pp.CODES}
+    entry = pp.summary(results(slow))[0][pp.CORNERS[0].name]
+    assert entry["fit_codes"] == []
+    assert pp.format_codes(entry["fit_codes"]) == "none"
 
 
 @pytest.mark.parametrize("step, met", [(1.19, False), (1.21, True)])
@@ -289,7 +364,7 @@ def test_subckt_lines(cases):
     netlist = cdl.parse((cases / "pulse_path" / "NAND2_X2.cdl").read_text(), "NAND2_X2")
     text = pp.subckt(netlist)
     assert text.splitlines()[0] == ".subckt NAND2_X2 A B Y VDD VSS"
-    assert "Xmna2 Y A x VSS sg13_lv_nmos w=0.98u l=0.13u ng=1 m=1" in text
+    assert "Xmna2 Y A x2 VSS sg13_lv_nmos w=0.98u l=0.13u ng=1 m=1" in text
 
 
 # the committed report
@@ -336,7 +411,9 @@ def test_measures_agree_with_ngspice_meas(tmp_path, cases):
             f"meas tran rise_w trig v(rise_n) val={half} fall=1 targ v(rise_n) val={half} rise=1",
             f"meas tran fall_w trig v(fall) val={half} rise=1 targ v(fall) val={half} fall=1",
             f"meas tran rise_low min v(rise_n) from={pp.EDGES['p010']}p to={pp.EDGES['p010'] + pp.WINDOW_PS}p",
-            f"meas tran fall_high max v(fall) from={pp.EDGES['p101']}p to={pp.EDGES['p101'] + pp.WINDOW_PS}p"]
+            f"meas tran fall_high max v(fall) from={pp.EDGES['p101']}p to={pp.EDGES['p101'] + pp.WINDOW_PS}p",
+            f"meas tran fall_back max v(fall) from={pp.EDGES['p010']}p to={pp.EDGES['p010'] + pp.WINDOW_PS}p",
+            f"meas tran rise_back min v(rise_n) from={pp.EDGES['p101']}p to={pp.EDGES['p101'] + pp.WINDOW_PS}p"]
     text = pp.deck(CORNER, "11", netlists, pp.Design("shipped")).replace("wrdata ", "\n".join(meas) + "\nwrdata ")
     found = pp.run_one(tmp_path / "run", text, spice.spiceinit(pdk_root), CORNER.vdd, "tt_1p20V_27C code 11")
 
@@ -348,6 +425,9 @@ def test_measures_agree_with_ngspice_meas(tmp_path, cases):
     assert value["fall_w"] * 1e12 == pytest.approx(found["width_fall_ps"], abs=0.2)
     assert (CORNER.vdd - value["rise_low"]) / CORNER.vdd == pytest.approx(found["peak_rise_n_ratio"], abs=0.005)
     assert value["fall_high"] / CORNER.vdd == pytest.approx(found["peak_fall_ratio"], abs=0.005)
+    # the second pulse of each pattern, fired by the bit's end
+    assert value["fall_back"] / CORNER.vdd == pytest.approx(found["return_fall_ratio"], abs=0.005)
+    assert (CORNER.vdd - value["rise_back"]) / CORNER.vdd == pytest.approx(found["return_rise_n_ratio"], abs=0.005)
 
 
 def test_middle_stage_in_a_deck_of_its_own(tmp_path, cases):
@@ -424,7 +504,8 @@ def test_summary_table_has_every_corner():
     found = results()
     lines = pp.summary_table(found, pp.summary(found)[0])
     assert len(lines) == 2 + len(pp.CORNERS)
-    assert lines[2].startswith("| tt_1p20V_m40C | 100.0 | 130.0 | 80.0 | 75.0 | 110.0 | 1.000 | 1.000 | 3.33 | 10.00 |")
+    assert lines[2] == ("| tt_1p20V_m40C | 100.0 | 130.0 | 80.0 | 75.0 | 110.0 | 1.000 | 1.000 | 3.33 | 10.00 "
+                        "| 12.50 | 11, 10, 01, 00 |")
 
 
 # extracted cells
@@ -460,23 +541,33 @@ def test_extracted_ports_must_be_the_cdls(tmp_path, cases):
 
 def test_study_file_extracted_table(tmp_path):
     (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\nnand_din = "B"\n'
-                                         '[extracted]\nname = "e"\ncells = ["DLYP_X1"]\nnote = "n"\n')
+                                         '[[extracted]]\nname = "e"\ncells = ["DLYP_X1"]\nnote = "n"\n'
+                                         '[[extracted]]\nname = "c"\ncells = ["BUF_X2"]\nfolder = "build/c"\n')
     shipped, _ = pp.load_study(tmp_path / "study.toml")
-    found = pp.load_extracted(tmp_path / "study.toml", shipped)
-    assert (found.name, found.extracted, found.nand_din, found.note) == ("e", ("DLYP_X1",), "B", "n")
+    first, second = pp.load_extracted(tmp_path / "study.toml", shipped)
+    assert (first.name, first.extracted, first.nand_din, first.note) == ("e", ("DLYP_X1",), "B", "n")
+    assert first.extracted_dir == "build/extracted"
+    assert (second.name, second.extracted, second.extracted_dir) == ("c", ("BUF_X2",), "build/c")
     (tmp_path / "none.toml").write_text('[shipped]\nname = "s"\n')
-    assert pp.load_extracted(tmp_path / "none.toml", shipped) is None
+    assert pp.load_extracted(tmp_path / "none.toml", shipped) == []
+
+
+def test_study_file_single_extracted_table_refused(tmp_path):
+    (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\n[extracted]\nname = "e"\ncells = ["DLYP_X1"]\n')
+    shipped, _ = pp.load_study(tmp_path / "study.toml")
+    with pytest.raises(pp.BuildError, match="extracted must be an array of tables"):
+        pp.load_extracted(tmp_path / "study.toml", shipped)
 
 
 @pytest.mark.parametrize("table, message", [
     ('name = "e"\n', "needs a name and a list of cells"),
     ('name = "e"\ncells = []\n', "needs a name and a list of cells"),
     ('cells = ["DLYP_X1"]\n', "needs a name and a list of cells"),
-    ('name = "e"\ncells = ["DLYP_X1"]\nsizes = 1\n', "no other keys \\(found \\['sizes'\\]\\)"),
+    ('name = "e"\ncells = ["DLYP_X1"]\nsizes = 1\n', "no other keys than cells, folder, name, note \\(found \\['sizes'\\]\\)"),
     ('name = "e"\ncells = ["INV_X1"]\n', "names INV_X1, which is not a cell of the path"),
 ])
 def test_study_file_extracted_table_refused(tmp_path, table, message):
-    (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\n[extracted]\n' + table)
+    (tmp_path / "study.toml").write_text('[shipped]\nname = "s"\n[[extracted]]\n' + table)
     shipped, _ = pp.load_study(tmp_path / "study.toml")
     with pytest.raises(pp.BuildError, match=message):
         pp.load_extracted(tmp_path / "study.toml", shipped)
@@ -489,3 +580,27 @@ def test_schematic_and_extracted_side_by_side():
     first = [cell.strip() for cell in lines[2].strip("|").split("|")]
     # the code-11 pulses are 80 and 75 ps wide at schematic level, 70 and 75 extracted
     assert first[:3] == [pp.CORNERS[0].name, "80.0", "75.0"]
+
+
+def test_schematic_and_extracted_at_one_corner():
+    schematic = results()
+    slower = results({("ss_1p08V_27C", "11"): {"width_rise_n_ps": 125.0}})
+    columns = [("Schematic", schematic, pp.summary(schematic)[0]), ("R and C", slower, pp.summary(slower)[0])]
+    lines = pp.side_table(columns)
+    assert lines[0] == "| Figure | Schematic | R and C |"
+    assert len(lines) == 2 + len(pp.SIDE_ROWS)
+    assert "| Wider code-11 pulse (ps) | 80.0 | 125.0 |" in lines
+    assert "| Highest rate, code 11 (Gb/s) | 12.50 | 8.00 |" in lines
+
+
+def test_extracted_inputs_name_each_folder(tmp_path):
+    for folder in ("build/extracted", "build/c"):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "DLYP_X1.spice").write_text(folder)
+    designs = [pp.Design("e", extracted=("DLYP_X1",)), pp.Design("c", extracted=("DLYP_X1",), extracted_dir="build/c")]
+    found = {"extracted": [(design, None, None, None) for design in designs]}
+    lines = pp.extracted_table(found, tmp_path)
+    assert [line.split(" | ")[0] for line in lines[2:]] == ["| build/c/DLYP_X1.spice", "| build/extracted/DLYP_X1.spice"]
+    (tmp_path / "build/c/DLYP_X1.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        pp.extracted_table(found, tmp_path)

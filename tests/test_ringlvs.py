@@ -152,3 +152,32 @@ def test_bad_report(cases, name, devices, message):
 
 def test_empty_report_is_no_mos_cell(cases):
     assert ringlvs.judge(cases / "lvsdb" / "no_pair.lvsdb", "INV_X1", 0)[0] == "no MOS"
+
+
+# symmetric nets: the two stacks of a B A A B gate
+
+def test_symmetric_nets_paired_by_choice_match(cases):
+    assert ringlvs.judge(cases / "lvsdb" / "NAND2_X2_symmetric.lvsdb", "NAND2_X2", 6) == ("match", "6 devices")
+
+
+def test_warning_that_is_no_ambiguity_is_a_mismatch(cases, tmp_path):
+    # the same database without KLayout's note that $3 and X1 came from an ambiguous group
+    text = (cases / "lvsdb" / "NAND2_X2_symmetric.lvsdb").read_text()
+    line = "   M(W B('Matching nets $3 vs. X1 from an ambiguous group of nets'))\n"
+    assert line in text
+    (tmp_path / "NAND2_X2.lvsdb").write_text(text.replace(line, ""))
+    verdict, reason = ringlvs.judge(tmp_path / "NAND2_X2.lvsdb", "NAND2_X2", 6)
+    assert verdict == "MISMATCH" and "net $3/X1 MatchWithWarning" in reason
+    assert "$4/X2" not in reason
+
+
+def test_symmetric_gate_without_its_ptap_ring(build, tmp_path, capsys):
+    for view in ("gds", "cdl"):
+        shutil.copy(ROOT / "build" / view / f"NAND2_X2.{view}", build / view)
+    assert bench(build, tmp_path, "NAND2_X2", extra=["--strict"]) == 0
+    assert capsys.readouterr().out.splitlines()[0].split()[:2] == ["NAND2_X2", "match"]
+    without_ring(build / "gds" / "NAND2_X2.gds", "ptap")
+    assert bench(build, tmp_path, "NAND2_X2") == 0
+    out = capsys.readouterr().out
+    assert "NAND2_X2   MISMATCH circuit NoMatch" in out
+    assert out.splitlines()[-1] == "mismatches = 1"

@@ -9,10 +9,10 @@ module DLYP_X1 (A, B0, B1, Y);
   assign Y = ~A;
   // cell_rise and cell_fall of the typical Liberty at 0.08 ns input slew and 0.008 pF load
   specify
-    if (!B1 && !B0) (A => Y) = (0.0667768, 0.061995);
-    if (!B1 && B0) (A => Y) = (0.0588658, 0.0536595);
-    if (B1 && !B0) (A => Y) = (0.055788, 0.0510137);
-    if (B1 && B0) (A => Y) = (0.0541445, 0.049666);
+    if (!B1 && !B0) (A => Y) = (0.0669681, 0.0622749);
+    if (!B1 && B0) (A => Y) = (0.0590752, 0.0539291);
+    if (B1 && !B0) (A => Y) = (0.0559864, 0.0512747);
+    if (B1 && B0) (A => Y) = (0.054346, 0.0499202);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, 
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
-`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with DLYP_X1 as `signoff extract` writes it from the layout, written to reports/pulse_path.md. It runs 960 ngspice transients, about two CPU hours (the committed report took 22 minutes with `PULSE_PATH_WORKERS=6` on eight cores; the default is 2), so `make test` does not run it. Its ngspice runs, like every other of the project, go through `kadelo/spice.py`, which gives each run its own folder and the kit's `.spiceinit` with one thread; a unit test fails when a netlist, DLYP_X1's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
+`make pulse-path` reruns the pre-emphasis path study (doc/pulse_path.rst): the three DLYP_X1 stages, the pulse gates and their buffers as one circuit at ten corners, at schematic level and with every path cell as `signoff extract` writes it from the layout, once with wire resistance as signoff extracts it and once with capacitance only, written to reports/pulse_path.md. It runs 1080 ngspice transients, about two CPU hours (the committed report took 26 minutes of wall time and 119 minutes of CPU time with `PULSE_PATH_WORKERS=5` on eight cores, beside a characterisation run and the unit tests; the default is 2), so `make test` does not run it. Its ngspice runs, like every other of the project, go through `kadelo/spice.py`, which gives each run its own folder and the kit's `.spiceinit` with one thread; a unit test fails when a netlist, a path cell's stick, the layout generator, the study file or the study's code has changed since the committed report was written.
 
 The template probe (`make probe`) moves each template number just past the kit rule that sets it and checks that the kit's DRC catches it (reports/template_probe.md). Every probe cell is drawn into one layout, far enough apart that no rule reaches across, so the kit's DRC runs once. `make area` sets every drawn cell beside the kit cell of the same function and gives the least width the rings allow it (reports/area.md). `make pictures` draws the layout pictures of the documents.
 
@@ -56,7 +56,7 @@ TAP and FILL1 hold no transistor and have no logic, so they have no Verilog mode
 
 DLYP_X1's four codes must keep their delays in order, code 00 slowest and code 11 fastest, for both output edges at every corner. Three independent checks hold them there.
 
-The `dlyp_codes` bench (benches/dlyp_codes.sp) runs three extracted DLYP_X1 in a chain, driven and loaded as in the pre-emphasis path study: the study's INV_X2 drives din, the chain output drives the B inputs of NAND2_X2 and NOR2_X2 beside din on their A inputs, each gate drives its 20 fF port through a BUF_X2, and every net carries the study's wire load. NAND2_X2, NOR2_X2 and BUF_X2 are not drawn yet, so `make bench-cells` writes their schematic netlists, with the driver, to build/benches/cells.sp, which the bench includes. A cell drops out of that file once it is drawn, and signoff then supplies its extracted netlist. The bench runs the four codes one after another in the same mismatch sample and prints the least step between neighbouring codes of the middle stage over both output edges (`step_min_ps`, rows code_order and code_order_mismatch, at least 1.0 ps) and of the whole chain after each input edge (`chain_step_min_ps`, row code_order_chain, above 0). In a run of `signoff sim signoff/kadelo.toml dlyp_codes` at the six CI corners, its code-00 and code-11 chain delays after a rising input and both least steps agree with the path study's extracted run (reports/pulse_path.md) to 0.05 ps, and over the 30 mismatch samples at tt 27 C the least middle step was 1.81 ps.
+The `dlyp_codes` bench (benches/dlyp_codes.sp) runs three extracted DLYP_X1 in a chain, driven and loaded as in the pre-emphasis path study: the study's INV_X2 drives din, the chain output drives the B inputs of NAND2_X2 and NOR2_X2 beside din on their A inputs, each gate drives its 20 fF port through a BUF_X2, and every net carries the study's wire load. Signoff supplies the extracted netlists of the drawn cells, and `make bench-cells` writes the study's driver, which is no library cell, to build/benches/cells.sp, which the bench includes. A path cell that is not drawn would stand in that file at schematic level until it is. The bench runs the four codes one after another in the same mismatch sample and prints the least step between neighbouring codes of the middle stage over both output edges (`step_min_ps`, rows code_order and code_order_mismatch, at least 1.0 ps) and of the whole chain after each input edge (`chain_step_min_ps`, row code_order_chain, above 0). In a run of `signoff sim signoff/kadelo.toml dlyp_codes` at the six CI corners, its code-00 and code-11 chain delays after a rising input and both least steps agree with the path study's extracted run, in which every path cell is extracted with wire resistance (reports/pulse_path.md), to 0.05 ps, and over the 30 mismatch samples at tt 27 C the least middle step was 1.81 ps.
 
 `make codeorder` (kadelo/codeorder.py) reads every Liberty file through liberty-parser and checks that at every table point the four code delays are strictly ordered for both edges, and that each delay of the DLYP_X1 Verilog model equals the typical Liberty's at its stated point. It writes reports/codeorder.md with the least step of each file. At the smallest load of a table the cell's own capacitance squeezes the steps, so the check asks only for a step above 0 ps, and the 1.0 ps limit belongs to the bench at the chain's real load. doc/datasheets/DLYP_X1.md (`make datasheets`) gives each code's delay at every corner beside the reference paper's figures.
 
@@ -72,16 +72,22 @@ The `inverter` bench (benches/inverter.sp) sweeps INV_X1's input and prints the 
 | --- | --- | --- | --- |
 | INV_X1 | 4 | 10.48 | Y = !A |
 | NAND2_X1 | 5 | 13.10 | Y = !(A & B) |
+| NOR2_X1 | 5 | 13.10 | Y = !(A \| B) |
 | DLYP_X1 | 13 | 34.07 | Y = !A, delay set by B1 B0 |
+| NAND2_X2 | 7 | 18.35 | Y = !(A & B), the rising-edge pulse gate |
+| NOR2_X2 | 7 | 18.35 | Y = !(A \| B), the falling-edge pulse gate |
+| BUF_X2 | 6 | 15.72 | Y = A |
 | TIEHL | 5 | 13.10 | H = 1, L = 0, from devices |
 | TAP | 1 | 2.62 | solid ties and rails, the library's tap and end cap |
 | FILL1 | 1 | 2.62 | solid ties and rails |
 
-The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`), and reports/area.md sets them beside the kit's cells. The other cells of the plan stand in `signoff/pending` until they are drawn. BUF_X2 and the pulse gates NAND2_X2 and NOR2_X2 have netlists already, at the sizes of the path study, and NOR2_X1 has one at X1 sizes. DLYP_X1 is drawn at the sizes that the path study settled on its extracted netlist (doc/pulse_path.rst). It is one site wider than its devices need, because at 12 sites its A pin has no Metal2 track that a Via1 can land on (reports/area.md). A cell is drawn, and built by `make`, once it has a `stick.yaml`.
+The areas are those that `signoff run signoff/kadelo.toml` reports (figures `CELL.area_um2`), and reports/area.md sets them beside the kit's cells. The other cells of the plan stand in `signoff/pending` until they are drawn. NAND2_X2, NOR2_X2 and BUF_X2 are drawn at the sizes of the path study, and NOR2_X1 at X1 sizes. The pulse gates put the two fingers of each stacked input on both sides of the other input's (B A A B), and B crosses the output in a poly jumper between the middle bars (doc/template.rst). DLYP_X1 is drawn at the sizes that the path study settled on its extracted netlist (doc/pulse_path.rst). It is one site wider than its devices need, because at 12 sites its A pin has no Metal2 track that a Via1 can land on (reports/area.md). Signoff extracts DLYP_X1, NAND2_X2, NOR2_X2 and BUF_X2 with wire resistance (`parasitics = "rc"`), because the pulse width is a sum of their delays, and the other cells with capacitance only. A cell is drawn, and built by `make`, once it has a `stick.yaml`.
 
 ## Ring LVS
 
 Signoff's LVS does not judge a cell's ties to its wells, so `make ring-lvs` runs the kit's own KLayout LVS deck (run_lvs.py, under `$PYTHON_EXE`), which extracts every MOS with its bulk, on every cell against its CDL. It prints `mismatches = N`, and the locked row ring_lvs holds N at 0. Signoff runs it as the bench `ring_lvs` but does not accept its figure yet (the `tool:` row in signoff/pending), so `make test` runs `make ring-lvs`, which fails on any mismatch. The planted faults ptap_ring_removed and ntap_ring_removed (tests/faults/) each delete one ring of INV_X1, and the same bench catches both as own tests of signoff's faults check.
+
+The two stacks of NAND2_X2 and of NOR2_X2 are alike, so the deck can pair their middle nodes either way round, and KLayout logs the pair it chose from an ambiguous group as a warning. The bench takes a net pair as matched when KLayout's own note names it so, and counts every other warning as a mismatch.
 
 TAP and FILL1 hold no MOS, so the deck has no bulk to compare in them. It extracts no circuit from a cell without devices, and the bench counts such a cell as matched only when neither its layout nor its CDL holds a device.
 

@@ -6,9 +6,9 @@ The check reads the DLYP_X1 tables of each Liberty file below through liberty-pa
 
 | Liberty file | Least step (ps) | Edge | Codes | Slew (ns) | Load (pF) |
 | --- | ---: | --- | --- | ---: | ---: |
-| build/lib/kadelo_ss_1p08V_125C.lib | 0.84 | cell_fall | 10 > 11 | 0.04 | 0.001 |
-| build/lib/kadelo_ss_1p08V_27C.lib | 0.70 | cell_fall | 10 > 11 | 0.04 | 0.001 |
-| build/lib/kadelo_ss_1p08V_m40C.lib | 0.71 | cell_fall | 10 > 11 | 0.04 | 0.001 |
+| build/lib/kadelo_ss_1p08V_125C.lib | 0.82 | cell_fall | 10 > 11 | 0.04 | 0.001 |
+| build/lib/kadelo_ss_1p08V_27C.lib | 0.71 | cell_fall | 10 > 11 | 0.04 | 0.001 |
+| build/lib/kadelo_ss_1p08V_m40C.lib | 0.72 | cell_fall | 10 > 11 | 0.04 | 0.001 |
 | build/lib/kadelo_tt_1p20V_125C.lib | 0.52 | cell_fall | 10 > 11 | 0.02 | 0.001 |
 | build/lib/kadelo_tt_1p20V_27C.lib | 0.47 | cell_fall | 10 > 11 | 0.02 | 0.001 |
 | build/lib/kadelo_tt_1p20V_m40C.lib | 0.45 | cell_fall | 10 > 11 | 0.02 | 0.001 |

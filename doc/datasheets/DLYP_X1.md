@@ -21,12 +21,12 @@ The table gives the cell_rise and cell_fall from A to Y of each code in ps, at 0
 
 | Corner | 00 rise | 01 rise | 10 rise | 11 rise | 00 fall | 01 fall | 10 fall | 11 fall | Least step |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |
-| tt_1p20V_m40C | 66.6 | 59.1 | 56.2 | 54.7 | 63.6 | 55.7 | 53.1 | 51.9 | 1.24 (fall, 10 > 11) |
-| tt_1p20V_27C | 66.8 | 58.9 | 55.8 | 54.1 | 62.0 | 53.7 | 51.0 | 49.7 | 1.35 (fall, 10 > 11) |
-| tt_1p20V_125C | 65.3 | 56.7 | 53.4 | 51.7 | 61.4 | 52.6 | 49.7 | 48.3 | 1.45 (fall, 10 > 11) |
-| ss_1p08V_m40C | 89.6 | 80.8 | 77.0 | 75.0 | 84.7 | 74.9 | 71.7 | 70.1 | 1.64 (fall, 10 > 11) |
-| ss_1p08V_27C | 89.6 | 80.5 | 76.6 | 74.5 | 82.2 | 72.6 | 69.5 | 67.9 | 1.60 (fall, 10 > 11) |
-| ss_1p08V_125C | 86.3 | 76.9 | 73.0 | 71.0 | 80.6 | 70.7 | 67.5 | 65.7 | 1.74 (fall, 10 > 11) |
+| tt_1p20V_m40C | 66.8 | 59.4 | 56.4 | 54.9 | 63.9 | 55.9 | 53.4 | 52.1 | 1.25 (fall, 10 > 11) |
+| tt_1p20V_27C | 67.0 | 59.1 | 56.0 | 54.3 | 62.3 | 53.9 | 51.3 | 49.9 | 1.35 (fall, 10 > 11) |
+| tt_1p20V_125C | 65.5 | 56.9 | 53.6 | 51.9 | 61.7 | 52.9 | 50.0 | 48.5 | 1.46 (fall, 10 > 11) |
+| ss_1p08V_m40C | 89.8 | 81.1 | 77.3 | 75.2 | 85.0 | 75.2 | 72.0 | 70.4 | 1.64 (fall, 10 > 11) |
+| ss_1p08V_27C | 89.8 | 80.7 | 76.8 | 74.7 | 82.5 | 72.9 | 69.7 | 68.1 | 1.61 (fall, 10 > 11) |
+| ss_1p08V_125C | 86.5 | 77.1 | 73.2 | 71.2 | 80.9 | 71.0 | 67.7 | 65.9 | 1.73 (fall, 10 > 11) |
 
 The reference paper (Fu et al., "Monolithic Low-Power 6-Gb/s Optical Transmitter for a Silicon HBT-Based Carrier Injection Electroabsorption Modulator") gives these figures for its own delay cell and pulses.
 

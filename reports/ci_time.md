@@ -1,37 +1,39 @@
 # CI time
 
-One run of `.ci/run` on a clean clone of commit d7abd94, with an empty HOME, CI=true and a copy of the shared lock beside it, under `taskset -c 0,1` (two cores) on an 8-core machine. The step times are the ones `.ci/run` prints, and the whole run was timed from outside as one process.
+One run of `.ci/run` on a clean clone of commit 741cc72, with an empty HOME, CI=true and a copy of the shared lock beside it, under `taskset -c 0,1` (two cores) on an 8-core machine. The step times are the ones `.ci/run` prints, and the whole run was timed from outside as one process.
 
 | Step | Two cores (s) | Share |
 | --- | --- | --- |
 | install (apt, nothing new to fetch) | 3 | 0 % |
-| environments (two virtual environments from PyPI) | 49 | 4 % |
-| views (CDL, GDS, LEF of six cells) | 7 | 1 % |
-| characterisation (extraction, 66 ngspice runs, Liberty at six corners, Verilog) | 368 | 27 % |
-| unit tests (636, some of them with ngspice or KLayout runs) | 163 | 12 % |
-| template probe (one run of the kit's DRC over 31 probe cells) | 23 | 2 % |
-| ring LVS (the kit's LVS deck on six cells) | 18 | 1 % |
-| rule deck (`make rings`, one run of rules/rings.drc over 438 arrangements) | 8 | 1 % |
-| `make test` (code order check, kit comparison, datasheet, then the signoff run with its benches and six faults) | 707 | 53 % |
-| whole run | 1346 | |
+| environments (two virtual environments from PyPI) | 39 | 2 % |
+| views (CDL, GDS, LEF of ten cells) | 16 | 1 % |
+| characterisation (extraction, 132 ngspice runs, Liberty at six corners, Verilog) | 620 | 27 % |
+| unit tests (680, some of them with ngspice or KLayout runs) | 162 | 7 % |
+| template probe (one run of the kit's DRC over 31 probe cells) | 27 | 1 % |
+| ring LVS (the kit's LVS deck on ten cells) | 34 | 1 % |
+| rule deck (`make rings`, one run of rules/rings.drc over 1210 arrangements) | 11 | 0 % |
+| `make test` (code order check, kit comparison, datasheet, then the signoff run with its benches and six faults) | 1359 | 60 % |
+| whole run | 2271 | |
 
-The same steps took 1599 s at 9d9699b, before the rule deck. The two runs differ by more than the rule deck adds, mostly in characterisation (428 s then) and in `make test` (932 s then), whose code did not change in between, so the machine's speed varied from run to run by about a fifth.
+The same steps took 1346 s at d7abd94, with six drawn cells. The four cells of step 2, part 1 (NOR2_X1, NAND2_X2, NOR2_X2 and BUF_X2) take the run from 22 to 38 minutes of the 60 allowed. In the signoff run the checks run side by side, and signoff gives each its own wall time: faults 759 s, arcs 590 s, spec 582 s and logic 276 s, against 383, 161 and 314 s for the first three at d7abd94. The faults share grows most, because dlyp_b0_finger_liberty characterises the whole patched library again at all six corners, now ten cells. The plan says that a fault rebuilds only the cell that its patch touches, and this fault does not yet, so that is the first cut to take when a share outgrows its budget.
 
-The rule deck adds three shares. `make rings` took a median of 6.0 s wall (5.6 to 7.7 s over three runs of `farm-bench -n 3 --pin 0,1` on `python -m kadelo.rings`). tests/test_rings.py runs the deck on its cases and the bench on its cases and error cases, 26 jobs in a pool of one worker for each core it may use, and took a median of 62.1 s wall (57.6 to 66.5 s over five runs of `farm-bench -n 5 --pin 0,1`). Signoff runs the rings bench once for each of the six corners, although it refuses its figure (signoff/pending), and the fault ring_edge_pull runs it twice on DLYP_X1 and its pairs.
+Against the plan's budget for the library of step 3, extraction and characterisation take 10.3 of 11 minutes, unit tests, template probe, ring LVS and rule deck 3.9 of 4, and the signoff step 22.7 of 24. The block's flow (6 minutes) and DFFR_X1's arcs and constraint searches (7 minutes) are not in CI yet.
 
 ## Characterisation
 
-These figures come from commit a563306. The characteriser has not changed in a way that moves them since, and its step took 368 s in the run above (428 s at 9d9699b) against 447 s then. The characteriser runs one ngspice job for each cell, arc group and corner: 11 jobs at each of the six corners, 66 in all. The table gives their count and the median wall time of one job, from `build/characterise/times.tsv` of the last of three runs of `python -m kadelo.characterise --workers 2` under `farm-bench -n 3 --pin 0,1`. The three runs took 392, 448 and 484 s of wall time (median 448 s), against 410 s for count times median over two workers.
+The characteriser runs one ngspice job for each cell, arc group and corner: 22 jobs at each of the six corners, 132 in all. The table gives their count and the median wall time of one job, from `build/characterise/times.tsv` of one run of `python -m kadelo.characterise --workers 2` under `farm-bench -n 1 --warmup 0 --pin 0,1` at 741cc72. The run took 722 s of wall time and 1435 s of CPU time, against 730 s for count times median over two workers. Its Liberty files equal the committed ones.
 
 | Jobs | Count | Median (s) | Count times median (s) |
 | --- | --- | --- | --- |
-| DLYP_X1 arcs (four codes) | 24 | 27.2 | 653 |
-| NAND2_X1 arcs (A and B) | 12 | 9.8 | 117 |
-| INV_X1 arcs | 6 | 6.1 | 37 |
-| pins of DLYP_X1 (leakage in 8 states, 3 inputs ramped) | 6 | 1.0 | 6 |
-| pins of NAND2_X1, INV_X1 and TIEHL | 18 | 0.3 to 0.4 | 6 |
-| all, on one core | 66 | | 819 |
+| DLYP_X1 arcs (four codes) | 24 | 31.2 | 750 |
+| NAND2_X2 arcs (A and B) | 12 | 15.0 | 180 |
+| NOR2_X2 arcs (A and B) | 12 | 13.2 | 158 |
+| NOR2_X1 arcs (A and B) | 12 | 9.9 | 119 |
+| NAND2_X1 arcs (A and B) | 12 | 9.5 | 114 |
+| BUF_X2 arcs | 6 | 14.2 | 85 |
+| INV_X1 arcs | 6 | 5.4 | 32 |
+| pins of DLYP_X1 (leakage in 8 states, 3 inputs ramped) | 6 | 1.1 | 6 |
+| pins of the other cells with logic | 42 | 0.2 to 0.5 | 16 |
+| all, on one core | 132 | | 1460 |
 
-The characterisation share is 7.5 minutes of the 18 the plan gives extraction and characterisation. The DLYP_X1 arcs take four fifths of it, because each table point holds both edges until a 64 fF load has settled, with the time step at most 4 ps.
-
-In the signoff run, which `make test` starts after its own reports, the checks run side by side. Signoff gives each its own wall time. In the run above these were spec 314 s, because the dlyp_codes bench runs the four codes at six corners and in 30 mismatch samples at the typical corner, faults 383 s, because dlyp_b0_finger_liberty characterises the patched library again at all six corners, and arcs 161 s. At 9d9699b they were 435, 486 and 243 s. The pre-emphasis path study (`make pulse-path`, about two CPU hours) is not part of CI. The whole run on two cores takes about 22 to 27 minutes of the 60 allowed.
+DLYP_X1's arcs take half of it, because each table point holds both edges until a 64 fF load has settled, with the time step at most 4 ps. The X2 cells' tables run to 128 fF, and DLYP_X1, NAND2_X2, NOR2_X2 and BUF_X2 carry their wire resistance, so their jobs take longer than those of the X1 cells. The pre-emphasis path study (`make pulse-path`, about two CPU hours) is not part of CI.

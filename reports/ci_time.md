@@ -15,9 +15,9 @@ One run of `.ci/run` on a clean clone of commit 741cc72, with an empty HOME, CI=
 | `make test` (code order check, kit comparison, datasheet, then the signoff run with its benches and six faults) | 1359 | 60 % |
 | whole run | 2271 | |
 
-The same steps took 1346 s at d7abd94, with six drawn cells. The four cells of step 2, part 1 (NOR2_X1, NAND2_X2, NOR2_X2 and BUF_X2) take the run from 22 to 38 minutes of the 60 allowed. In the signoff run the checks run side by side, and signoff gives each its own wall time: faults 759 s, arcs 590 s, spec 582 s and logic 276 s, against 383, 161 and 314 s for the first three at d7abd94. The faults share grows most, because dlyp_b0_finger_liberty characterises the whole patched library again at all six corners, now ten cells. The plan says that a fault rebuilds only the cell that its patch touches, and this fault does not yet, so that is the first cut to take when a share outgrows its budget.
+The same steps took 1346 s at d7abd94, with six drawn cells. The four cells of step 2, part 1 (NOR2_X1, NAND2_X2, NOR2_X2 and BUF_X2) take the run from 22 to 38 minutes of the 60 allowed. In the signoff run the checks run side by side, and signoff gives each its own wall time: faults 759 s, arcs 590 s, spec 582 s and logic 276 s, against 383, 161 and 314 s for the first three at d7abd94. The faults share grows most, because dlyp_b0_finger_liberty characterises the whole patched library again at all six corners, now ten cells. The section "CI budget" of the Kadelo architecture asks that a fault rebuild only the cell that its patch touches. This fault does not yet, so that is the first cut to take when a share outgrows its budget.
 
-Against the plan's budget for the library of step 3, extraction and characterisation take 10.3 of 11 minutes, unit tests, template probe, ring LVS and rule deck 3.9 of 4, and the signoff step 22.7 of 24. The block's flow (6 minutes) and DFFR_X1's arcs and constraint searches (7 minutes) are not in CI yet.
+Against the same section's budget for the library of step 3, extraction and characterisation take 10.3 of 11 minutes, unit tests, template probe, ring LVS and rule deck 3.9 of 4, and the signoff step 22.7 of 24. The block's flow (6 minutes) and DFFR_X1's arcs and constraint searches (7 minutes) are not in CI yet.
 
 ## Characterisation
 

@@ -506,6 +506,7 @@ table gives each with the check that holds it today, or the step that will.
      - RING.dist in ``make rings``. A run of the rings bench on the six
        drawn cells of this step (438 arrangements, 0 violations) printed
        ``farthest_nmos_um = 0.885`` and ``farthest_pmos_um = 1.155``, and
+       so does the run on the ten cells of step 2 (1210 arrangements), and
        ``test_library_passes`` and ``test_farthest_point_of_dlyp_from_the_template``
        hold the bench's figures to the template's hole heights. The cases
        ptap_hole_1p245 and ntap_hole_1p245 (holes 2.49 um high) must pass,

@@ -86,7 +86,7 @@ The rings bench
 ``kadelo/rings.py`` is the ``rings`` bench. It places every drawn cell alone
 and every ordered pair of cells beside each other and across a shared VSS and
 a shared VDD rail, each cell as drawn and mirrored, in one layout. With the
-six cells of step 1 that is 438 arrangements, 4 um apart on a grid, so the
+ten cells of step 2 that is 1210 arrangements, 4 um apart on a grid, so the
 deck runs once. Every marker is counted for the arrangement whose
 box holds it. Pairs cover every row, because a third cell between two others
 only moves them apart. A finished layout, such as the routed block of step 2, is given

@@ -19,7 +19,7 @@ LOGIC := $(wildcard cells/*/logic.yaml)
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs rings pulse-path pictures clean
+.PHONY: all block cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs rings pulse-path pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef lib verilog datasheets bench-cells
@@ -125,14 +125,38 @@ build/ring_lvs.passed: $(CDL) $(GDS) kadelo/__init__.py kadelo/ringlvs.py kadelo
 
 ring-lvs: build/ring_lvs.passed
 
-# the project rule deck on every cell and every abutted pair, in build/rings/;
+# the project rule deck on every cell, every abutted pair and the routed block, in build/rings/;
 # it fails on a violation, because signoff can't judge the row ring_rules yet (signoff/pending)
-build/rings.passed: $(GDS) rules/rings.drc kadelo/__init__.py kadelo/rings.py kadelo/rdb.py kadelo/layout.py \
-		kadelo/template.py $(VENV)/.installed
-	$(PY) -m kadelo.rings --strict
+build/rings.passed: $(GDS) build/block/6_final.odb rules/rings.drc kadelo/__init__.py kadelo/rings.py kadelo/rdb.py \
+		kadelo/layout.py kadelo/template.py $(VENV)/.installed
+	$(PY) -m kadelo.rings --strict --layout build/block/6_final.gds pe_edge 3
 	touch $@
 
 rings: build/rings.passed
+
+# the pe_edge block through OpenROAD-flow-scripts, on a platform assembled in build/block/platform
+# from the kit's technology LEF and the library's views; the flow's own files are in build/block/flow
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_SOURCES := block/pe_edge.v block/pe_edge.sdc block/config.mk block/dont_touch.tcl
+
+build/block/platform.stamp: $(LEF) $(GDS) build/lib.stamp kadelo/platform.py kadelo/template.py \
+		$(wildcard block/platform/*) $(VENV)/.installed
+	$(PY) -m kadelo.platform build/block/platform
+	touch $@
+
+build/block/6_final.odb: build/block/platform.stamp $(BLOCK_SOURCES)
+	rm -rf build/block/flow
+	mkdir -p build/block/flow
+	cd build/block/flow && env KADELO_ROOT=$(CURDIR) PLATFORM_DIR=$(CURDIR)/build/block/platform WORK_HOME=. \
+		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk > flow.log 2>&1 \
+		|| { tail -40 flow.log; exit 1; }
+	cp build/block/flow/results/kadelo/pe_edge/base/6_final.gds build/block/6_final.gds
+	cp build/block/flow/results/kadelo/pe_edge/base/6_final.odb $@
+
+build/reports/block.md: build/block/6_final.odb kadelo/block.py kadelo/area.py $(VENV)/.installed
+	$(PY) -m kadelo.block
+
+block: build/block/6_final.odb build/reports/block.md
 
 # the pre-emphasis path study over ten corners, at schematic level and with the path cells as
 # signoff extracts them, with wire resistance and again with capacitance only (doc/pulse_path.rst);
@@ -151,13 +175,14 @@ pulse-path: $(HDL21_VENV)/.installed $(PATH_CELLS:%=build/gds/%.gds) $(PATH_CELL
 	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md
 
 # copy the built views and reports over the committed ones, for a commit
-views: all probe area codeorder kit-comparison
+views: all block probe area codeorder kit-comparison
 	mkdir -p views/cdl views/lef views/lib views/verilog reports doc/datasheets
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	cp build/lib/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
-	cp build/probe/template_probe.md build/reports/area.md build/reports/codeorder.md build/reports/kit_comparison.md reports/
+	cp build/probe/template_probe.md build/reports/area.md build/reports/codeorder.md build/reports/kit_comparison.md \
+		build/reports/block.md reports/
 	cp $(DATASHEETS) doc/datasheets/
 
 test: unit probe ring-lvs rings signoff
@@ -169,7 +194,7 @@ build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases
 
 unit: build/unit.passed
 
-signoff: all probe area codeorder kit-comparison
+signoff: all block probe area codeorder kit-comparison
 	signoff run signoff/kadelo.toml
 
 clean:

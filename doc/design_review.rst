@@ -46,8 +46,11 @@ Findings of the plan's review
      - high
      - BUF_X2 joins step 2 as minimum buffer, synthesis driver and clock-tree
        buffer.
-     - open: ``cell:BUF_X2`` and ``kadelo:routed``, until the block is placed
-       and routed in CI (step 2)
+     - BUF_X2 is the platform's minimum buffer and synthesis driver
+       (block/platform/config.mk), and ``make block`` routes the block in CI
+       with signoff's ``routed`` check passing it (reports/block.md). The
+       block has no clock yet, so no clock tree is built until DFFR_X1 joins
+       it (step 3).
    * - R1-3, R2-2, R3-3
      - With series code branches no B0 finger that fits its row makes code 01
        faster than code 10, so the planted fault dlyp_b0_finger can't be

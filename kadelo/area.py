@@ -77,15 +77,15 @@ def least_sites(span):
     return -(-need // nm(t.SITE_WIDTH))
 
 
-def kit_sizes(path):
+def lef_sizes(path, what="kit LEF"):
     """{macro: (width, height)} in nm from the SIZE lines of a LEF. A missing or garbled file raises BuildError."""
     path = Path(path)
     if not path.is_file():
-        raise BuildError(f"kit LEF: no file at {path}; set PDK_ROOT to the kit's folder")
+        raise BuildError(f"{what}: no file at {path}")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise BuildError(f"kit LEF: {path} can't be read: {error}") from error
+        raise BuildError(f"{what}: {path} can't be read: {error}") from error
 
     sizes, macro, properties = {}, None, False
     for number, line in enumerate(text.splitlines(), 1):
@@ -100,9 +100,9 @@ def kit_sizes(path):
             continue
         elif words[0] == "MACRO":
             if macro:
-                raise BuildError(f"kit LEF: {path} line {number}: MACRO {macro} has no END")
+                raise BuildError(f"{what}: {path} line {number}: MACRO {macro} has no END")
             if len(words) != 2:
-                raise BuildError(f"kit LEF: {path} line {number}: a MACRO without a name")
+                raise BuildError(f"{what}: {path} line {number}: a MACRO without a name")
             macro = words[1]
         elif macro and words[0] == "SIZE":
             try:
@@ -110,18 +110,18 @@ def kit_sizes(path):
                     raise ValueError(line.strip())
                 size = (nm(float(words[1])), nm(float(words[3])))
             except ValueError as error:
-                raise BuildError(f"kit LEF: {path} line {number}: SIZE of {macro} is not 'SIZE w BY h ;'") from error
+                raise BuildError(f"{what}: {path} line {number}: SIZE of {macro} is not 'SIZE w BY h ;'") from error
             if size[0] <= 0 or size[1] <= 0:
-                raise BuildError(f"kit LEF: {path} line {number}: SIZE of {macro} is not positive")
+                raise BuildError(f"{what}: {path} line {number}: SIZE of {macro} is not positive")
             sizes[macro] = size
         elif macro and words[:2] == ["END", macro]:
             if macro not in sizes:
-                raise BuildError(f"kit LEF: {path}: MACRO {macro} has no SIZE")
+                raise BuildError(f"{what}: {path}: MACRO {macro} has no SIZE")
             macro = None
     if macro:
-        raise BuildError(f"kit LEF: {path}: MACRO {macro} has no END")
+        raise BuildError(f"{what}: {path}: MACRO {macro} has no END")
     if not sizes:
-        raise BuildError(f"kit LEF: {path} holds no MACRO")
+        raise BuildError(f"{what}: {path} holds no MACRO")
     return sizes
 
 
@@ -157,7 +157,9 @@ def drawn_cells(folder):
 
 
 def rows(cells=CELLS_DIR, gds=ROOT / "build/gds", lef=KIT_LEF):
-    sizes = kit_sizes(lef)
+    if not Path(lef).is_file():
+        raise BuildError(f"kit LEF: no file at {lef}; set PDK_ROOT to the kit's folder")
+    sizes = lef_sizes(lef)
     found = []
     for cell in drawn_cells(cells):
         drawn = measure(cell, Path(gds) / f"{cell}.gds")

@@ -13,6 +13,8 @@ from kadelo import characterise as ch
 
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
+SLEW_AXIS, LOAD_AXIS = "input_net_transition", "total_output_net_capacitance"
+ENERGY_SLEW_AXIS = "input_transition_time"
 
 # units of the tables
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
@@ -175,12 +177,13 @@ def cell_group(cell, results, corner):
 
 
 def templates():
-    variables = [Attribute("variable_1", "input_net_transition"),
-                 Attribute("variable_2", "total_output_net_capacitance"),
-                 Attribute("index_1", [row(ch.SLEWS_NS)]),
-                 Attribute("index_2", [row([load / 1000 for load in ch.LOADS_FF])])]
-    return [Group("lu_table_template", [DELAY_TEMPLATE], list(variables)),
-            Group("power_lut_template", [ENERGY_TEMPLATE], list(variables))]
+    """The delay template, and the energy template with the variables that Liberty gives power tables."""
+    indices = [Attribute("index_1", [row(ch.SLEWS_NS)]),
+               Attribute("index_2", [row([load / 1000 for load in ch.LOADS_FF])])]
+    delay = [Attribute("variable_1", SLEW_AXIS), Attribute("variable_2", LOAD_AXIS)]
+    energy = [Attribute("variable_1", ENERGY_SLEW_AXIS), Attribute("variable_2", LOAD_AXIS)]
+    return [Group("lu_table_template", [DELAY_TEMPLATE], delay + indices),
+            Group("power_lut_template", [ENERGY_TEMPLATE], energy + list(indices))]
 
 
 def library(name, corner, cells, results):
@@ -249,7 +252,6 @@ def read(path):
 
 # reading
 
-SLEW_AXIS, LOAD_AXIS = "input_net_transition", "total_output_net_capacitance"
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # each unit attribute, its symbol and the unit that unit_scale() gives it in (ps, fF, pW)
 UNITS = {"time_unit": ("s", 1e-12), "capacitive_load_unit": ("f", 1e-15), "leakage_power_unit": ("w", 1e-12)}

@@ -129,7 +129,7 @@ def test_off_template(tmp_path, kit, width, height, message):
 
 def test_missing_lef(tmp_path):
     with pytest.raises(BuildError, match="kit LEF: no file at"):
-        area.kit_sizes(tmp_path / "absent.lef")
+        area.lef_sizes(tmp_path / "absent.lef")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -145,7 +145,7 @@ def test_garbled_lef(tmp_path, change, message):
     path = tmp_path / "kit.lef"
     path.write_text(KIT.replace(*change))
     with pytest.raises(BuildError, match=message):
-        area.kit_sizes(path)
+        area.lef_sizes(path)
 
 
 @pytest.mark.parametrize("text", ["", "VERSION 5.7 ;\nEND LIBRARY\n", "\x00\xff\xfe garbage"])
@@ -153,11 +153,11 @@ def test_lef_without_macros(tmp_path, text):
     path = tmp_path / "kit.lef"
     path.write_bytes(text.encode("latin-1"))
     with pytest.raises(BuildError, match="kit LEF: .* (holds no MACRO|can't be read)"):
-        area.kit_sizes(path)
+        area.lef_sizes(path)
 
 
 def test_kit_holds_every_pair():
-    sizes = area.kit_sizes(area.KIT_LEF)
+    sizes = area.lef_sizes(area.KIT_LEF)
     assert sizes["sg13g2_inv_1"] == (1440, 3780)
     assert all(name in sizes for kits in area.KIT_CELLS.values() for names in kits for name in names)
 

@@ -86,6 +86,14 @@ def test_library_reads_back(tmp_path):
             assert table.get_array("values").shape == (7, 7)
 
 
+def test_energy_template_indexes_the_input_transition(tmp_path):
+    library = build(tmp_path, [INV], results([INV]))
+    delay = library.get_group("lu_table_template", liberty.DELAY_TEMPLATE)
+    energy = library.get_group("power_lut_template", liberty.ENERGY_TEMPLATE)
+    assert [delay["variable_1"], delay["variable_2"]] == ["input_net_transition", "total_output_net_capacitance"]
+    assert [energy["variable_1"], energy["variable_2"]] == ["input_transition_time", "total_output_net_capacitance"]
+
+
 def test_constant_and_empty_cells(tmp_path):
     library = build(tmp_path, [TIEHL, FILL], results([TIEHL]))
     tie = library.get_group("cell", "TIEHL")

@@ -6,10 +6,10 @@ Each cell is generated from two sources in `cells/CELL/`: an Hdl21 netlist (`net
 
 ## Setting up
 
-The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, Netgen and ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` tool on the PATH. Two commands set up and check a fresh clone:
+The machine needs GNU Make, Python 3.11 with its `venv` module, KLayout, Magic, Netgen, ngspice 45, Yosys, OpenROAD and OpenROAD-flow-scripts, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` tool on the PATH. Two commands set up and check a fresh clone:
 
     make          # builds every view of every cell into build/
-    make test     # unit tests, the template probe, the ring LVS, the rule deck, then signoff run signoff/kadelo.toml
+    make test     # unit tests, the template probe, the ring LVS, the routed block, the rule deck, then signoff run signoff/kadelo.toml
 
 `make` creates two virtual environments on its first run: `.venv` (requirements.txt) for everything but the netlists, and `.venv-hdl21` (requirements-hdl21.txt) for Hdl21 and ihp-hdl21. `.ci/run` installs the Debian packages it uses and then runs both commands.
 
@@ -93,4 +93,8 @@ TAP and FILL1 hold no MOS, so the deck has no bulk to compare in them. It extrac
 
 ## Rule deck
 
-`rules/rings.drc` is the project's own KLayout rule deck for what the kit's deck does not check: RING.n and RING.p (every transistor inside the hole of a closed ring of its kind), RING.tie (every ring contacted under its own rail), RING.dist (every transistor point within 1.25 um of its ring) and DRAIN.space (drains of different delay-chain nets at least 1.00 um apart, found by connectivity from each DLYP_X1 output). doc/rules.rst explains each rule and its cases. `make rings` runs the `rings` bench (kadelo/rings.py), which places every cell alone and every ordered pair of cells beside each other and across a shared VSS and VDD rail, in every flip, in one layout, runs the deck once on it and prints `violations = N` for the locked row ring_rules. Signoff runs the bench but does not accept its figure yet (the `tool:` row in signoff/pending), so `make test` runs `make rings`, which fails on any violation. The planted fault ring_edge_pull raises DLYP_X1's ntap top bar until its PMOS lie 1.255 um from the ring, and the same bench catches it. The deck's test cases are drawn from the template when the tests run (tests/cases/rings/cases.py), and no case GDS is committed.
+`rules/rings.drc` is the project's own KLayout rule deck for what the kit's deck does not check: RING.n and RING.p (every transistor inside the hole of a closed ring of its kind), RING.tie (every ring contacted under its own rail), RING.dist (every transistor point within 1.25 um of its ring) and DRAIN.space (drains of different delay-chain nets at least 1.00 um apart, found by connectivity from each DLYP_X1 output). doc/rules.rst explains each rule and its cases. `make rings` runs the `rings` bench (kadelo/rings.py), which places every cell alone and every ordered pair of cells beside each other and across a shared VSS and VDD rail, in every flip, in one layout, runs the deck once on it and once on the routed block's GDS, and prints `violations = N` for the locked row ring_rules. Signoff runs the bench but does not accept its figure yet (the `tool:` row in signoff/pending), so `make test` runs `make rings`, which fails on any violation. The planted fault ring_edge_pull raises DLYP_X1's ntap top bar until its PMOS lie 1.255 um from the ring, and the same bench catches it. The deck's test cases are drawn from the template when the tests run (tests/cases/rings/cases.py), and no case GDS is committed.
+
+## The block
+
+`make block` places and routes the pe_edge block (block/pe_edge.v) with OpenROAD-flow-scripts from `$FLOW_HOME` (by default /opt/orfs/flow): three DLYP_X1 stages, the NAND2_X2 and NOR2_X2 pulse gates and their BUF_X2 buffers, with the code bits' input stage of INV_X1, NAND2_X1, NOR2_X1 and TIEHL. It assembles the flow's platform in build/block/platform from the kit's technology LEF and the library's views, with the tracks of the row template, runs the flow in build/block/flow with one seed and one thread, and copies 6_final.odb and 6_final.gds to build/block/. The project's own flow files are block/config.mk, block/pe_edge.sdc, block/dont_touch.tcl and the platform scripts in block/platform. Signoff's `routed` check (the `[routed]` section of signoff/kadelo.toml) judges the routed GDS in the kit's DRC and LVS, and reports/block.md gives its instances, area, utilisation, wire length and the detailed router's violations. doc/block.rst explains the block and the platform.

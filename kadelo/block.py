@@ -10,7 +10,7 @@ import klayout.db as db
 
 from kadelo import ROOT, BuildError
 from kadelo.area import lef_sizes
-from kadelo.template import nm
+from kadelo.layout import read_cell
 
 DESIGN = "pe_edge"
 FLOW = ROOT / "build" / "block" / "flow"
@@ -65,16 +65,9 @@ def read_def(path):
 
 def small_metal2(path, top=DESIGN):
     """(Metal2 shapes under M2.d's area, all Metal2 shapes) of the merged GDS."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BuildError(f"block: {path} can't be read: {error}") from error
-    cell = layout.cell(top)
-    if cell is None:
-        raise BuildError(f"block: {path} has no top cell {top}")
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*METAL2))).merged()
-    limit = M2_AREA / layout.dbu ** 2
+    source, cell = read_cell(top, path)
+    metal = db.Region(cell.begin_shapes_rec(source.layer(*METAL2))).merged()
+    limit = M2_AREA / source.dbu ** 2
     return sum(1 for polygon in metal.each() if polygon.area() < limit), metal.count()
 
 

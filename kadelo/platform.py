@@ -19,26 +19,16 @@ TECH_LEF = f"{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KLAYOUT_TECH = f"{KIT}/libs.tech/klayout/tech"
 KLAYOUT_FILES = ("sg13g2.lyt", "sg13g2.lyp", "sg13g2.map")
 OWN_FILES = ("config.mk", "pdn.tcl", "tapcell.tcl", "setRC.tcl")
-TYPICAL = "tt_1p20V_27C"
 
-# Horizontal layers follow Metal1's tracks, so a row of 13 tracks puts both rails of every
-# row on one, and vertical layers follow Metal2's site centres, where every pin is crossed.
-# The kit's technology LEF puts Metal2 and Metal4 on x = 0, half a site off the pins.
-TRACK_LAYERS = (
-    ("Metal1", "horizontal"),
-    ("Metal2", "vertical"),
-    ("Metal3", "horizontal"),
-    ("Metal4", "vertical"),
-    ("Metal5", "horizontal"),
-)
+# Every routing layer gets Metal1's horizontal tracks, so a row of 13 tracks puts both rails on
+# one, and Metal2's vertical tracks on the site centres, where every pin is crossed. The kit's
+# technology LEF puts Metal2 and Metal4 on x = 0, half a site off the pins.
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
 def tracks():
     """{layer: (x_offset, x_pitch, y_offset, y_pitch)} in um."""
-    grid = {}
-    for layer, _direction in TRACK_LAYERS:
-        grid[layer] = (t.M2_OFFSET, t.M2_PITCH, t.M1_OFFSET, t.M1_PITCH)
-    return grid
+    return {layer: (t.M2_OFFSET, t.M2_PITCH, t.M1_OFFSET, t.M1_PITCH) for layer in ROUTING_LAYERS}
 
 
 def tracks_tcl():

@@ -143,5 +143,5 @@ def test_garbled_and_missing_logs(tmp_path):
 def test_missing_gds(tmp_path):
     folder, lef = flow(tmp_path)
     (folder / "results" / block.RUN / "6_final.gds").unlink()
-    with pytest.raises(BuildError, match="6_final.gds can't be read"):
+    with pytest.raises(BuildError, match="pe_edge: no GDS at .*6_final.gds"):
         block.figures(folder, lef)

@@ -44,12 +44,16 @@ Item                   Choice
 Site                   ``KadeloSite`` from the library's LEF
 Liberty                ``kadelo_tt_1p20V_27C.lib``
 Tie, buffer, fill      TIEHL (H and L), BUF_X2, FILL1
-Taps                   TAP at both row ends and at most 20 um apart
+Taps                   TAP at both row ends, and tapcell's checkerboard at 20 um
 PDN                    Metal1 followpins 0.44 um wide on the rails, tied by Metal4
-                       straps 1.2 um wide every 11.52 um, which carry VDD and VSS
+                       straps 1.2 um wide, two of each supply 11.52 um apart, which
+                       carry the block's VDD and VSS pins
 Routing                Metal2 to Metal5
 Wire RC                the technology LEF's own values for Metal2 and Metal3
 =====================  ============================================================
+
+Every cell ties its own wells through its rings, so the taps serve as row ends
+rather than as well ties.
 
 The tracks are written from the row template, not taken from the technology
 LEF. The LEF puts Metal2 on x = 0, on the cell edges, while every signal pin of

@@ -82,7 +82,11 @@ Results
 
 ``reports/block.md`` is written by ``make block`` from the flow's results and is
 held equal to a fresh run by signoff's ``rebuilt`` check. Two runs of the flow
-gave the same DEF. In the committed run the block holds 107 instances in a core
+gave the same DEF. The report takes its counts and areas from the DEF and the
+library's LEF, and stops when they stray from the flow's own figures for the
+die, the core and the placed cells, or when the router's wire length strays by
+more than 1 um and 1 % from the sum of the DEF's wire segments (183 um against
+183.36 um in the committed run). In the committed run the block holds 107 instances in a core
 of 23.04 x 21.84 um at 57.3 % utilisation, fill left out, with 183 um of routed
 wire and no violation left by the detailed router. Signoff's ``routed`` check
 passes it: every row cell is used as now drawn, and the GDS is clean in the

@@ -41,7 +41,7 @@ def read_json(path):
 
 
 def read_def(path):
-    """(die box, rows as (x, y, sites), {instance: master}) of a DEF, in nm."""
+    """(die box, rows as (x, y, sites), {instance: master}, signal wire length) of a DEF, in nm."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -60,7 +60,21 @@ def read_def(path):
     instances = dict(re.findall(r"^\s*- (\S+) (\S+) ", section.group(2), re.M))
     if len(instances) != int(section.group(1)):
         raise BuildError(f"block: {path} lists {len(instances)} components where its header says {section.group(1)}")
-    return die, rows, instances
+    return die, rows, instances, wire_length(text, scale, path)
+
+
+def wire_length(text, scale, path):
+    """Length in nm of the signal wires in a DEF's NETS section, each segment from point to point."""
+    section = re.search(r"^NETS \d+ ;\n(.*?)^END NETS", text, re.M | re.S)
+    if not section:
+        raise BuildError(f"block: {path} has no NETS section")
+    total = 0
+    point = r"\( (-?\d+) (-?\d+)(?: -?\d+)? \)"
+    end = r"\( (-?\d+|\*) (-?\d+|\*)(?: -?\d+)? \)"
+    for x1, y1, x2, y2 in re.findall(rf"(?:ROUTED|NEW) Metal\d+ {point} {end}", section.group(1)):
+        x2, y2 = (x1 if x2 == "*" else x2), (y1 if y2 == "*" else y2)
+        total += abs(int(x2) - int(x1)) + abs(int(y2) - int(y1))
+    return round(total * scale)
 
 
 def small_metal2(path, top=DESIGN):
@@ -83,7 +97,7 @@ def version(path, pattern):
 
 def figures(flow=FLOW, lef=PLATFORM_LEF):
     results, logs = Path(flow) / "results" / RUN, Path(flow) / "logs" / RUN
-    die, rows, instances = read_def(results / "6_final.def")
+    die, rows, instances, wire = read_def(results / "6_final.def")
     sizes = lef_sizes(lef, "platform LEF")
     unknown = sorted({master for master in instances.values()} - set(sizes))
     if unknown:
@@ -117,6 +131,10 @@ def figures(flow=FLOW, lef=PLATFORM_LEF):
         theirs = metric(final, key, "6_report.json")
         if abs(ours - theirs) > 0.001 * abs(theirs) + 0.01:
             raise BuildError(f"block: {key} is {theirs} in the flow's report and {ours:.4f} from the DEF")
+    # the router's wire length against the DEF's segments, within its whole-um rounding
+    routed = metric(route, "detailedroute__route__wirelength", "5_2_route.json")
+    if abs(wire / 1000 - routed) > 1 + 0.01 * routed:
+        raise BuildError(f"block: the router gives {routed} um of wire and the DEF's segments {wire / 1000:.2f} um")
     return {
         "openroad": version(logs / "2_1_floorplan.log", r"^OpenROAD (\S+)"),
         "yosys": version(logs / "1_2_yosys.log", r"^Yosys (\S+)"),
@@ -128,7 +146,7 @@ def figures(flow=FLOW, lef=PLATFORM_LEF):
         "sites": rows[0][2],
         "core_area": core_area,
         "utilisation": placed / core_area,
-        "wire_um": metric(route, "detailedroute__route__wirelength", "5_2_route.json"),
+        "wire_um": routed,
         "violations": metric(route, "detailedroute__route__drc_errors", "5_2_route.json"),
         "small_metal2": small,
         "metal2": metal2,

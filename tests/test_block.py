@@ -27,11 +27,21 @@ CORE_AREA = 4.8 * 10.92
 PLACED = 2 * 1.92 * 5.46 + 2 * 0.48 * 5.46
 
 
-def write_def(path, rows=ROWS, components=COMPONENTS, count=None):
+# 100 um of Metal2 and 83 um of Metal3, a via and a patch, which add no length
+NETS = """NETS 1 ;
+    - a ( u1 Y ) ( u2 A ) + USE SIGNAL
+      + ROUTED Metal2 ( 1000 2000 0 ) ( * 102000 )
+      NEW Metal3 ( 1000 102000 ) ( 84000 * )
+      NEW Metal1 ( 1000 2000 ) Via1_XY
+      NEW Metal2 ( 84000 102000 ) RECT ( -100 -570 100 0 )  ;
+END NETS"""
+
+
+def write_def(path, rows=ROWS, components=COMPONENTS, count=None, nets=NETS):
     lines = ["VERSION 5.8 ;", "DESIGN pe_edge ;", "UNITS DISTANCE MICRONS 1000 ;",
              "DIEAREA ( 0 0 ) ( 14400 21840 ) ;", *rows, f"COMPONENTS {count or len(components)} ;"]
     lines += [f"    - {name} {master} + PLACED ( 0 0 ) N ;" for name, master in components]
-    lines += ["END COMPONENTS", "END DESIGN", ""]
+    lines += ["END COMPONENTS", nets, "END DESIGN", ""]
     path.write_text("\n".join(lines))
 
 
@@ -84,6 +94,24 @@ def test_rows_in_either_order(tmp_path):
     folder, lef = flow(tmp_path)
     write_def(folder / "results" / block.RUN / "6_final.def", rows=ROWS[::-1])
     assert block.figures(folder, lef)["core"] == pytest.approx((4.8, 10.92))
+
+
+@pytest.mark.parametrize("routed, passes", [(185, True), (186, False), (181, True), (180, False)])
+def test_wire_length_against_the_def(tmp_path, routed, passes):
+    # the DEF holds 183 um, and the router's figure may stray by 1 um and 1 %
+    folder = flow(tmp_path, detailedroute__route__wirelength=routed)
+    if passes:
+        assert block.figures(*folder)["wire_um"] == routed
+    else:
+        with pytest.raises(BuildError, match="the DEF's segments 183.00 um"):
+            block.figures(*folder)
+
+
+def test_def_without_nets(tmp_path):
+    folder, lef = flow(tmp_path)
+    write_def(folder / "results" / block.RUN / "6_final.def", nets="")
+    with pytest.raises(BuildError, match="no NETS section"):
+        block.figures(folder, lef)
 
 
 def test_metal2_at_and_under_the_area(tmp_path):

@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -41,7 +42,7 @@ def read_json(path):
 
 
 def read_def(path):
-    """(die box, rows as (x, y, sites), {instance: master}, signal wire length) of a DEF, in nm."""
+    """(die box, rows as (x, y, sites, step), {instance: master}, signal wire length) of a DEF, in nm."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -52,8 +53,9 @@ def read_def(path):
         raise BuildError(f"block: {path} has no UNITS or DIEAREA line")
     scale = 1000 / int(units.group(1))
     die = [round(int(value) * scale) for value in die.groups()]
-    rows = [(round(int(x) * scale), round(int(y) * scale), int(count))
-            for x, y, count in re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 ", text, re.M)]
+    rows = [(round(int(x) * scale), round(int(y) * scale), int(count), round(int(step) * scale))
+            for x, y, count, step in re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) \S+ DO (\d+) BY 1 STEP (\d+) 0 ;",
+                                                text, re.M)]
     section = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S)
     if not rows or not section:
         raise BuildError(f"block: {path} has no ROW lines or no COMPONENTS section")
@@ -103,18 +105,14 @@ def figures(flow=FLOW, lef=PLATFORM_LEF):
     if unknown:
         raise BuildError(f"block: the DEF places {' '.join(unknown)}, which the platform's LEF lacks")
 
-    height = {y for _, y, _ in rows}
     cell_height = {size[1] for size in sizes.values()}
     if len(cell_height) != 1:
         raise BuildError("block: the library's cells are not all of one height")
-    row_height = cell_height.pop()
-    site = min(size[0] for size in sizes.values())
-    core = (min(x for x, _, _ in rows), min(height), max(x + count * site for x, _, count in rows),
-            max(height) + row_height)
+    bottoms = [y for _, y, _, _ in rows]
+    core = (min(x for x, _, _, _ in rows), min(bottoms), max(x + count * step for x, _, count, step in rows),
+            max(bottoms) + cell_height.pop())
 
-    counts = {}
-    for master in instances.values():
-        counts[master] = counts.get(master, 0) + 1
+    counts = dict(Counter(instances.values()))
     area = {master: count * sizes[master][0] * sizes[master][1] / 1e6 for master, count in counts.items()}
 
     route = read_json(logs / "5_2_route.json")

@@ -90,6 +90,13 @@ def test_figures(tmp_path):
     assert "| utilisation, fill left out | 50.0 % |" in text
 
 
+def test_core_width_from_the_row_step(tmp_path):
+    # a row of ten 0.96 um steps is twice as wide, whatever the narrowest cell
+    folder, lef = flow(tmp_path, finish__design__core__area=2 * CORE_AREA)
+    write_def(folder / "results" / block.RUN / "6_final.def", rows=[row.replace("STEP 480", "STEP 960") for row in ROWS])
+    assert block.figures(folder, lef)["core"] == pytest.approx((9.6, 10.92))
+
+
 def test_rows_in_either_order(tmp_path):
     folder, lef = flow(tmp_path)
     write_def(folder / "results" / block.RUN / "6_final.def", rows=ROWS[::-1])
@@ -147,6 +154,9 @@ def test_def_refused(tmp_path):
     with pytest.raises(BuildError, match="places NAND2_X1, which the platform's LEF lacks"):
         block.figures(folder, lef)
     write_def(path, rows=[])
+    with pytest.raises(BuildError, match="no ROW lines"):
+        block.figures(folder, lef)
+    write_def(path, rows=[row.replace(" STEP 480 0 ;", "") for row in ROWS])
     with pytest.raises(BuildError, match="no ROW lines"):
         block.figures(folder, lef)
     path.unlink()

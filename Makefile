@@ -19,7 +19,7 @@ LOGIC := $(wildcard cells/*/logic.yaml)
 
 GENERATOR := kadelo/__init__.py kadelo/template.py kadelo/cdl.py kadelo/stick.py kadelo/layout.py
 
-.PHONY: all block cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff probe area ring-lvs rings pulse-path pictures clean
+.PHONY: all block cdl gds lef extract lib verilog bench-cells codeorder datasheets kit-comparison views test unit signoff corners probe area ring-lvs rings pulse-path pulse-report pictures clean
 .DELETE_ON_ERROR:
 
 all: cdl gds lef lib verilog datasheets bench-cells
@@ -80,7 +80,7 @@ DATASHEETS := build/datasheets/DLYP_X1.md
 
 build/datasheets/%.md: build/lib.stamp build/lef/%.lef signoff/kadelo.limits.toml kadelo/datasheet.py \
 		kadelo/codeorder.py kadelo/verilog.py kadelo/liberty.py kadelo/characterise.py kadelo/lef.py kadelo/template.py \
-		$(VENV)/.installed
+		reports/pulse.md kadelo/pulsereport.py kadelo/pulsepath.py kadelo/spice.py $(VENV)/.installed
 	$(PY) -m kadelo.datasheet $*
 
 datasheets: $(DATASHEETS)
@@ -156,7 +156,13 @@ build/block/6_final.odb: build/block/platform.stamp $(BLOCK_SOURCES)
 build/reports/block.md: build/block/6_final.odb kadelo/block.py kadelo/area.py $(VENV)/.installed
 	$(PY) -m kadelo.block
 
-block: build/block/6_final.odb build/reports/block.md
+# the routed wires' parasitics from OpenRCX, which the pulse bench's wire loads are held to
+build/block/6_final.spef: build/block/6_final.odb block/extract.tcl
+	env ODB=build/block/6_final.odb SPEF=$@.tmp openroad -no_init -threads 1 -exit block/extract.tcl \
+		> build/block/extract.log 2>&1 || { tail -20 build/block/extract.log; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+block: build/block/6_final.odb build/reports/block.md build/block/6_final.spef
 
 # the pre-emphasis path study over ten corners, at schematic level and with the path cells as
 # signoff extracts them, with wire resistance and again with capacitance only (doc/pulse_path.rst);
@@ -174,6 +180,18 @@ pulse-path: $(HDL21_VENV)/.installed $(PATH_CELLS:%=build/gds/%.gds) $(PATH_CELL
 	mkdir -p reports
 	cp build/studies/pulse_path/pulse_path.md reports/pulse_path.md
 
+# the pulse bench at the six CI corners and the fourteen of make corners, through signoff sim,
+# against the path study's extracted run; the datasheet takes its data rates from the report,
+# and a unit test holds the report to its inputs, so neither make test nor CI runs it
+# signoff sim exits 1 when a row is missed, as pulse_width_fastest is at ss, and the report
+# itself stops on any run that printed no figures
+pulse-report: cdl gds lef bench-cells block
+	rm -rf build/signoff/kadelo.sim.pulse build/signoff/kadelo_corners.sim.pulse
+	signoff sim signoff/kadelo.toml pulse --samples 0 || test $$? -eq 1
+	signoff sim signoff/kadelo_corners.toml pulse --samples 0 || test $$? -eq 1
+	$(PY) -m kadelo.pulsereport
+	cp build/reports/pulse.md reports/pulse.md
+
 # copy the built views and reports over the committed ones, for a commit
 views: all block probe area codeorder kit-comparison
 	mkdir -p views/cdl views/lef views/lib views/verilog reports doc/datasheets
@@ -188,7 +206,8 @@ views: all block probe area codeorder kit-comparison
 test: unit probe ring-lvs rings signoff
 
 build/unit.passed: $(wildcard kadelo/*.py tests/*.py tests/cases/*/* tests/cases/*/*/* benches/*.sp rules/*) $(CDL) $(GDS) $(LEF) build/lib.stamp \
-		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md
+		$(wildcard cells/*/netlist.py studies/pulse_path/* studies/pulse_path/cells/*/*) reports/pulse_path.md reports/pulse.md \
+		build/block/6_final.spef
 	$(PY) -m pytest -q -p no:cacheprovider tests
 	touch $@
 
@@ -196,6 +215,24 @@ unit: build/unit.passed
 
 signoff: all block probe area codeorder kit-comparison
 	signoff run signoff/kadelo.toml
+
+# Liberty at the fourteen corners of signoff/kadelo_corners.limits.toml, which CI does not build;
+# the characteriser writes and deletes only the files of the corners it is given
+build/lib_corners.stamp: build/extracted.stamp $(LEF) $(LOGIC) signoff/kadelo_corners.limits.toml kadelo/__init__.py \
+		kadelo/spice.py kadelo/characterise.py kadelo/liberty.py $(VENV)/.installed
+	$(PY) -m kadelo.characterise --limits signoff/kadelo_corners.limits.toml --runs build/characterise_corners \
+		--target "make corners" $(if $(CHARACTERISE_WORKERS),--workers $(CHARACTERISE_WORKERS))
+	touch $@
+
+# signoff at those corners, then build/reports/corners.md from its run whatever the verdict;
+# it is long, so neither make test nor CI runs it. Empty SIGNOFF_CORES gives signoff every core.
+SIGNOFF_CORES ?=
+
+corners: all block build/lib_corners.stamp
+	start=$$(date +%s); \
+	signoff run $(if $(SIGNOFF_CORES),-j $(SIGNOFF_CORES)) signoff/kadelo_corners.toml; \
+	verdict=$$?; \
+	$(PY) -m kadelo.corners --started $$start --seconds $$(($$(date +%s) - start)) && exit $$verdict
 
 clean:
 	rm -rf build

@@ -93,3 +93,53 @@ passes it: every row cell is used as now drawn, and the GDS is clean in the
 kit's DRC and matches in LVS (92 devices). The project rule deck also runs on
 the block's GDS in ``make rings`` and finds no violation, DRAIN.space between
 the three stages included.
+
+Wire loads
+----------
+
+The pulse bench assumes a wire load on each net of the pre-emphasis path, and
+the locked row pulse_wire_load holds the routed block under them. ``make
+block`` extracts the routed wires with OpenRCX (``block/extract.tcl``) into
+``build/block/6_final.spef``, and the bench's post script
+(``kadelo/wireload.py``) compares each net's total capacitance there with the
+``Cw_`` capacitor of the same net in ``benches/pulse.sp``. The bench's din is
+the block's din_b, the output of din_buf. The script prints the largest excess
+as ``wire_excess_ff`` and stops when a net of the deck is missing from the SPEF.
+
+The PDK ships four OpenRCX decks, and on this block they disagree by more
+than a factor of two: over all nets 23.0 fF from ``IHP_rcx_patterns.rules``,
+43.3 fF from the minimum Magic deck, 49.2 fF from the nominal one and 54.9 fF
+from the maximum one. The platform extracts with the maximum deck, read from
+the PDK at run time, so that the bench never assumes less than the worst of
+them. In the committed run the routed nets compare with the bench's loads as
+follows.
+
+========  =========  ==============  ============  ===========
+Bench     Block      Routed (fF)     Assumed (fF)  Excess (fF)
+========  =========  ==============  ============  ===========
+din       din_b      3.78            4             -0.22
+y1        y1         1.59            2             -0.41
+y2        y2         1.64            2             -0.36
+y3        y3         7.14            3             +4.14
+rise_g    rise_g     1.76            2             -0.24
+fall_g    fall_g     0.69            2             -1.31
+rise_n    rise_n     2.53            2             +0.53
+fall      fall       8.24            2             +6.24
+========  =========  ==============  ============  ===========
+
+Three nets are over their loads, so pulse_wire_load fails at 6.24 fF and
+stands in ``signoff/pending`` with its nets. The placer put fall_buf at the
+left of the core's third row (x = 8.64 um) and the pin fall on the die's top
+edge at x = 19.44 um, so the port net crosses about half the block. y3 runs
+beside it in Metal3 for 5.76 um at 0.22 um spacing, where the maximum deck
+puts 2.86 fF of their 3.64 fF of coupling.
+
+One net is checked against a second extractor. ``tests/test_wireload.py``
+labels y3 on the routed GDS, extracts it with Magic's maximum capacitance
+style and takes off the pin wiring that the cells' own extracted netlists
+already hold (DLYP_X1 Y 1.007 fF, NAND2_X2 B 1.396 fF and NOR2_X2 B 1.408 fF).
+Magic gives 4.36 fF of wire on y3, against OpenRCX's 7.14 fF, a ratio of 1.64.
+Most of the difference is the coupling between y3 and fall, 3.64 fF in OpenRCX
+against 1.87 fF in Magic. The test asks for a ratio between 0.7 and 1.4,
+which a factor of two would leave, and it stands as an expected failure with
+these figures until the two extractions agree.

@@ -88,8 +88,12 @@ Findings of the plan's review
      - Each pulse gate drives its port through a BUF_X2. The pulse bench
        prints ``pulse.window_min_ps``, and a 6 Gb/s run adds the row
        pulse_amplitude.
-     - open: ``kadelo:spec:pulse_width`` and ``kadelo:spec:pulse_amplitude``
-       until the pulse bench runs (step 2)
+     - the pulse bench in CI's signoff run: pulse_width holds at every CI
+       corner (123.8 ps at least, reports/pulse.md). Open:
+       ``kadelo:spec:pulse_amplitude`` at ss, with the project rows
+       pulse_first_peak and pulse_amplitude_not_ss holding the rest (S3-5);
+       ``step:pulse_window``, because the bench does not print
+       ``pulse.window_min_ps`` yet
    * - R3-2
      - 7 x 7 constraint tables for DFFR_X1 take about 59 minutes of CI on two
        cores.
@@ -184,9 +188,10 @@ Cases from the second reading
        the drawn cell, and the shortest of any took 184.7 ps at schematic
        level. The row is not met at ss, and the third round of this review
        (below) kept the structure.
-     - open: ``kadelo:spec:pulse_width_fastest``, ``study:pulse_width_150``
-       and ``study:ss_structures`` in signoff/pending; the pulse bench
-       (step 2)
+     - the pulse bench in CI's signoff run, with the wider code-11 pulse
+       at 206.2 to 208.2 ps at the three ss corners (reports/pulse.md).
+       Open: ``kadelo:spec:pulse_width_fastest``, ``study:pulse_width_150``
+       and ``study:ss_structures`` in signoff/pending
    * - S2-2
      - The pulse rows assume a wire load per net that the routed block must
        not exceed, but nothing compared the two. A long don't-touch pulse net
@@ -197,8 +202,11 @@ Cases from the second reading
        capacitance of din, the chain nets and the pulse nets from the routed
        block, prints the largest excess over its assumed load and fails on a
        missing net.
-     - open: ``kadelo:spec:pulse_wire_load`` until the block and the pulse
-       bench exist (step 2)
+     - the pulse bench's post script (``kadelo/wireload.py``) on the routed
+       block's SPEF from ``make block``, with tests for a missing net, an
+       excess just either side of zero and two nets over in both orders.
+       Open: ``kadelo:spec:pulse_wire_load``, because fall, y3 and rise_n
+       are routed 6.24, 4.14 and 0.53 fF over their loads (doc/block.rst)
    * - S2-3
      - CI runs only the six tt and ss corners up to 125 C, and nothing asked
        that the other fourteen corners of ``make corners`` pass before a
@@ -208,8 +216,9 @@ Cases from the second reading
      - A release needs SIGNOFF PASS from ``make corners`` on its own sources,
        with those Liberty files under ``[[rebuilt]]``; an open item stands
        until that run has passed.
-     - open: ``review:release_corners`` in signoff/pending until
-       ``make corners`` exists (``step:corners``, step 2) and passes
+     - ``make corners`` with signoff/kadelo_corners.toml, whose run is
+       recorded in reports/corners.md. Open: ``review:release_corners`` in
+       signoff/pending until that run passes on a release's sources
 
 Findings of the review of the changed delay cell
 ------------------------------------------------
@@ -352,11 +361,11 @@ review, and the findings below took the lead out again.
      - the path study on the extracted path (``make pulse-path``), whose
        report gives the highest data rate for code 11 and the codes within
        one unit interval at every study corner (doc/pulse_path.rst, section
-       "The drawn path"); in CI, the pulse bench at every CI corner (step 2,
-       part 3). Open: ``kadelo:spec:pulse_width_fastest``,
-       ``kadelo:spec:pulse_amplitude``, ``study:ss_structures`` and
-       ``study:both_pulses_090``, and the data rate in the datasheet with
-       ``step:datasheets`` (step 5)
+       "The drawn path"); in CI, the pulse bench at every CI corner, and the
+       data rate and codes of all twenty corners in reports/pulse.md and the
+       DLYP_X1 datasheet. Open:
+       ``kadelo:spec:pulse_width_fastest``, ``kadelo:spec:pulse_amplitude``,
+       ``study:ss_structures`` and ``study:both_pulses_090``
    * - S3-2
      - The planted B0 fault depends on the footer unit. At a 0.50 um unit the
        two B1 fingers are 1.00 um against the full-row B0 finger of 0.98 um,
@@ -380,8 +389,8 @@ review, and the findings below took the lead out again.
      - medium
      - Void with the lead gone. Every net of the path now enters the pulse
        with the same sign, so a lighter route only shortens the chain.
-     - nothing more to cover; the row stays open as
-       ``kadelo:spec:pulse_wire_load`` until the routed block exists (step 2)
+     - nothing more to cover; ``kadelo:spec:pulse_wire_load`` is open for
+       the heavier routed nets (S2-2)
    * - S3-4
      - Skewed pulse gates stretch the pattern pulses. With the NAND2 data
        PMOS cut to 0.45 um and the NOR2 data NMOS to 0.30 um, isolated widths
@@ -407,8 +416,13 @@ review, and the findings below took the lead out again.
        code-11 pulse at most 167 ps at the tt corners, the pulse of each
        pattern's first edge at least 0.90 of VDD at every corner, and both
        pulses of each pattern at least 0.90 at the tt corners.
-     - the pulse bench's project rows (step 2, with ``step:pulse_bench``).
-       signoff/kadelo.toml holds none of them yet.
+     - the project rows pulse_width_fastest_not_ss and
+       pulse_amplitude_not_ss (the tt corners) and pulse_first_peak (every
+       corner) in signoff/kadelo.toml, and the same rows at every corner but
+       ss 1.08 V 150 C in signoff/kadelo_corners.toml. The planted fault
+       nor2_pmos_half draws NOR2_X2's PMOS stack at half width and must fail
+       pulse_amplitude_not_ss in CI's signoff run, while the locked
+       pulse_amplitude stays pending.
 
 The fourth round: DFFR_X1
 -------------------------

@@ -934,11 +934,123 @@ signoff/pending as ``study:both_pulses_090``, and the locked row
 pulse_amplitude, which takes the lower of both pulses, is unmet at ss for the
 same reason.
 
+The pulse bench
+---------------
+
+CI measures the path's own figures with the ``pulse`` bench
+(``benches/pulse.sp``), which builds the study's path from the netlists that
+signoff extracts, with the same driver, wire loads, port loads and din
+waveform, and measures it with ngspice's ``meas`` rather than in Python. Its
+rows are listed in the README (section "Pre-emphasis pulses"). ``make
+pulse-report`` runs it through ``signoff sim`` at all twenty corners and
+writes reports/pulse.md, which also holds the bench to this study: at the ten
+study corners every pulse width of the bench agrees with the study's run with
+wire resistance to 0.05 ps and every peak to 0.0005 of VDD, and the report
+stops at 0.5 ps or 0.005. The table gives the highest data rate at which the
+code-11 pulse fits one unit interval, and the codes whose two pulses both fit
+one unit interval at 6 Gb/s, from the committed run of that report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wider code-11 pulse (ps)
+     - Highest rate, code 11 (Gb/s)
+     - Codes within one UI at 6 Gb/s
+   * - tt_1p20V_m40C
+     - 126.0
+     - 7.94
+     - 11, 10, 01
+   * - tt_1p20V_27C
+     - 129.4
+     - 7.73
+     - 11, 10, 01
+   * - tt_1p20V_125C
+     - 133.2
+     - 7.51
+     - 11, 10, 01
+   * - ss_1p08V_m40C
+     - 206.2
+     - 4.85
+     - none
+   * - ss_1p08V_27C
+     - 208.2
+     - 4.80
+     - none
+   * - ss_1p08V_125C
+     - 206.6
+     - 4.84
+     - none
+   * - ff_1p32V_m40C
+     - 84.2
+     - 11.88
+     - 11, 10, 01, 00
+   * - ff_1p32V_27C
+     - 87.6
+     - 11.41
+     - 11, 10, 01, 00
+   * - ff_1p32V_125C
+     - 92.5
+     - 10.81
+     - 11, 10, 01, 00
+   * - ff_1p32V_150C
+     - 93.6
+     - 10.68
+     - 11, 10, 01, 00
+   * - sf_1p20V_m40C
+     - 125.6
+     - 7.96
+     - 11, 10, 01
+   * - sf_1p20V_27C
+     - 127.8
+     - 7.82
+     - 11, 10, 01
+   * - sf_1p20V_125C
+     - 132.9
+     - 7.52
+     - 11, 10, 01
+   * - sf_1p20V_150C
+     - 134.3
+     - 7.45
+     - 11, 10, 01
+   * - fs_1p20V_m40C
+     - 130.9
+     - 7.64
+     - 11, 10, 01
+   * - fs_1p20V_27C
+     - 135.2
+     - 7.40
+     - 11, 10, 01
+   * - fs_1p20V_125C
+     - 139.6
+     - 7.16
+     - 11, 10, 01
+   * - fs_1p20V_150C
+     - 140.3
+     - 7.13
+     - 11, 10, 01
+   * - tt_1p20V_150C
+     - 133.8
+     - 7.47
+     - 11, 10, 01
+   * - ss_1p08V_150C
+     - 205.4
+     - 4.87
+     - none
+
+At ss 1.08 V no code serves 6 Gb/s, and code 11 fits one unit interval up to
+4.80 to 4.87 Gb/s. At ff 1.32 V every code fits, and at tt, sf and fs codes
+11, 10 and 01 do, down to 7.13 Gb/s for code 11 at fs 1.20 V 150 C. The
+DLYP_X1 datasheet gives the same two columns.
+
 What the study leaves out
 -------------------------
 
-The wire loads between the cells are assumed, not extracted, and the block's
-routed loads are compared with them only in step 2. The driver is the study's
+The wire loads between the cells are assumed, not extracted. The pulse bench
+compares the routed block's loads with them (row pulse_wire_load), and three
+routed nets are heavier than the study assumes: fall by 6.24 fF, y3 by
+4.14 fF and rise_n by 0.53 fF (doc/block.rst). The study has not been run at
+the routed loads. The driver is the study's
 own INV_X2 at schematic level, in place of the block's BUF_X2. The extracted
 netlists come from Magic through ``signoff extract``, and no second extractor
 was run on them.

@@ -456,6 +456,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT_DIR.relative_to(ROOT)))
     parser.add_argument("--runs", default=str(RUNS_DIR.relative_to(ROOT)), help="the workers' run folders")
     parser.add_argument("--cells", nargs="+", help="default: every drawn cell")
+    parser.add_argument("--target", default="make lib", help="the make target that each file's header names")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
@@ -471,7 +472,7 @@ def main(argv=None):
             target.unlink(missing_ok=True)
         cells = [load_cell(name) for name in (args.cells or library())]
         results = characterise(cells, chosen, args.workers, pdk_root, Path(args.runs))
-        command = f"make lib (python -m kadelo.characterise --limits {args.limits})"
+        command = f"{args.target} (python -m kadelo.characterise --limits {args.limits})"
         for corner, target in zip(chosen, targets):
             liberty.write(target, liberty.library(target.stem, corner, cells, results), command)
             print(f"wrote {target}")

@@ -7,7 +7,7 @@ import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from kadelo import ROOT, BuildError, liberty, verilog
+from kadelo import ROOT, BuildError, characterise, liberty, verilog
 
 CELL = "DLYP_X1"
 LIB_DIR = ROOT / "build" / "lib"
@@ -285,6 +285,12 @@ def report(checked, verilog_path, typical, point):
     return "\n".join(lines) + "\n"
 
 
+def ci_libraries(folder):
+    """The Liberty file of each CI corner in folder. make corners writes the other corners' files
+    beside them, and CI never builds those, so they are left out."""
+    return sorted(Path(folder) / f"kadelo_{corner.name}.lib" for corner in characterise.corners())
+
+
 def run(libs, verilog_path, out):
     """Checks every file and writes the report; returns the one-line summary or raises BuildError with every fault."""
     if not libs:
@@ -326,13 +332,14 @@ def run(libs, verilog_path, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"check the code order of {CELL} in Liberty and its Verilog model")
-    parser.add_argument("--lib", nargs="+", metavar="FILE", help="default: every build/lib/kadelo_*.lib")
+    parser.add_argument("--lib", nargs="+", metavar="FILE",
+                        help="default: build/lib/kadelo_CORNER.lib of each corner of signoff/kadelo.limits.toml")
     parser.add_argument("--verilog", default=str(VERILOG.relative_to(ROOT)))
     parser.add_argument("--out", default=str(OUT.relative_to(ROOT)))
     args = parser.parse_args(argv)
-    libs = [ROOT / path for path in args.lib] if args.lib else sorted(LIB_DIR.glob("kadelo_*.lib"))
     out = ROOT / args.out
     try:
+        libs = [ROOT / path for path in args.lib] if args.lib else ci_libraries(LIB_DIR)
         print(f"codeorder: {run(libs, ROOT / args.verilog, out)}")
     except BuildError as error:
         # a report left from an earlier pass must not stand beside a failure

@@ -4,12 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from kadelo import ROOT, BuildError, characterise, codeorder, lef, liberty, verilog
+from kadelo import ROOT, BuildError, characterise, codeorder, lef, liberty, pulsereport, verilog
 from kadelo import template as t
 
 LIB_DIR = ROOT / "build" / "lib"
 LEF_DIR = ROOT / "build" / "lef"
 OUT_DIR = ROOT / "build" / "datasheets"
+PULSE_REPORT = ROOT / "reports" / "pulse.md"
 CELLS = ("DLYP_X1",)
 
 PIN_MEANINGS = {
@@ -72,7 +73,7 @@ def pin_rows(library, path):
     return rows
 
 
-def page(cell, lib_dir=LIB_DIR, lef_dir=LEF_DIR):
+def page(cell, lib_dir=LIB_DIR, lef_dir=LEF_DIR, pulse_report=PULSE_REPORT):
     if cell not in CELLS:
         raise BuildError(f"{cell}: the datasheet writer knows only {', '.join(CELLS)}")
     corners = characterise.corners()
@@ -82,6 +83,7 @@ def page(cell, lib_dir=LIB_DIR, lef_dir=LEF_DIR):
     if missing:
         raise BuildError(f"{cell}: no Liberty file at {', '.join(missing)}")
     width, height = lef.size(lef_path, cell)
+    rates = pulsereport.read_rates(pulse_report)
 
     results = {}
     for corner, path in zip(corners, paths):
@@ -100,7 +102,8 @@ def page(cell, lib_dir=LIB_DIR, lef_dir=LEF_DIR):
     names = ", ".join(codeorder.shown(path) for path in paths)
     lines = [
         f"Written by `make datasheets` (python -m kadelo.datasheet {cell}) from {names} and "
-        f"{codeorder.shown(lef_path)}; rebuilt, not edited.",
+        f"{codeorder.shown(lef_path)}, with the pulse bench's data rates from {codeorder.shown(Path(pulse_report))}; "
+        "rebuilt, not edited.",
         "",
         f"# {cell}",
         "",
@@ -132,6 +135,20 @@ def page(cell, lib_dir=LIB_DIR, lef_dir=LEF_DIR):
         step, edge, slower, faster = least_step(delays)
         lines.append(f"| {name} | {' | '.join(cells)} | {step:.2f} ({edge.removeprefix('cell_')}, "
                      f"{slower} > {faster}) |")
+    lines += [
+        "",
+        "## Data rate",
+        "",
+        f"In the block's pre-emphasis path, three {cell} stages feed the NAND2_X2 and NOR2_X2 pulse gates, whose "
+        "BUF_X2 buffers drive 20 fF each, and each pulse lasts about as long as the whole chain. The table gives the "
+        "highest data rate at which the code-11 pulse still fits one unit interval, and the codes whose two pulses "
+        "both fit one unit interval at 6 Gb/s, from the pulse bench's run at every corner.",
+        "",
+        "| Corner | Highest rate, code 11 (Gb/s) | Codes within one UI at 6 Gb/s |",
+        "| --- | ---: | --- |",
+        *(f"| {name} | {pulsereport.format_rate(rate)} | {', '.join(codes) or 'none'} |"
+          for name, (rate, codes) in rates.items()),
+    ]
     lines += [
         "",
         f"The reference paper ({PAPER}) gives these figures for its own delay cell and pulses.",

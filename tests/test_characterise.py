@@ -20,6 +20,13 @@ def test_ci_corners_are_the_six_of_the_lock():
                      "ss_1p08V_m40C", "ss_1p08V_27C", "ss_1p08V_125C"]
 
 
+def test_corners_of_make_corners_are_apart_from_the_ci_ones():
+    """Each corner's file is named by the corner, so make corners can't touch a CI corner's Liberty."""
+    names = [corner.name for corner in ch.corners(ROOT / "signoff" / "kadelo_corners.limits.toml")]
+    assert len(set(names)) == 14
+    assert not set(names) & {corner.name for corner in ch.corners()}
+
+
 def logic_file(tmp_path, text):
     (tmp_path / "X").mkdir()
     (tmp_path / "X" / "logic.yaml").write_text(text)
@@ -209,6 +216,20 @@ def test_a_failed_job_writes_no_liberty(tmp_path, fake_ngspice, monkeypatch, cap
                     "--workers", "1"]) == 1
     assert "ngspice stopped with exit 1" in capsys.readouterr().err
     assert list(out.iterdir()) == []
+
+
+def test_a_run_leaves_other_corners_alone(tmp_path, fake_ngspice, monkeypatch):
+    (tmp_path / "limits.toml").write_text(LIMITS.replace("tt_1p20V_27C", "ff_1p32V_m40C"))
+    out = tmp_path / "lib"
+    out.mkdir()
+    (out / "kadelo_tt_1p20V_27C.lib").write_text("a CI corner\n")
+    (out / "kadelo_ff_1p32V_m40C.lib").write_text("older\n")
+    ngspice = fake_ngspice("exit 1")
+    monkeypatch.setenv("PATH", f"{os.path.dirname(ngspice)}:{os.environ['PATH']}")
+    assert ch.main(["--cells", "INV_X1", "--limits", str(tmp_path / "limits.toml"), "--out", str(out),
+                    "--runs", str(tmp_path / "runs"), "--workers", "1"]) == 1
+    assert [path.name for path in out.iterdir()] == ["kadelo_tt_1p20V_27C.lib"]
+    assert (out / "kadelo_tt_1p20V_27C.lib").read_text() == "a CI corner\n"
 
 
 # real runs

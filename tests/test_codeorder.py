@@ -281,7 +281,21 @@ def test_liberty_faults(tmp_path, case, base, change, expected):
 def test_main_without_liberty(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(codeorder, "LIB_DIR", tmp_path)
     assert codeorder.main(["--out", str(tmp_path / "codeorder.md")]) == 1
-    assert f"codeorder: no Liberty file kadelo_*.lib in {tmp_path}" in capsys.readouterr().err
+    err = capsys.readouterr().err
+    assert f"codeorder: no Liberty file at {tmp_path}/kadelo_tt_1p20V_27C.lib" in err
+    assert f"codeorder: no Liberty file at {tmp_path}/kadelo_ss_1p08V_m40C.lib" in err
+
+
+def test_main_reads_only_the_ci_corners(tmp_path, case, monkeypatch, capsys):
+    """make corners leaves its own corners' files in build/lib, and CI never builds them."""
+    for corner in codeorder.characterise.corners():
+        shutil.copy(case / TYPICAL, tmp_path / f"kadelo_{corner.name}.lib")
+    shutil.copy(case / "garbled.lib", tmp_path / "kadelo_ff_1p32V_m40C.lib")
+    monkeypatch.setattr(codeorder, "LIB_DIR", tmp_path)
+    out = tmp_path / "codeorder.md"
+    assert codeorder.main(["--verilog", str(case / "DLYP_X1.v"), "--out", str(out)]) == 0
+    assert capsys.readouterr().out.startswith("codeorder: 6 Liberty files in code order")
+    assert "kadelo_ff_1p32V_m40C" not in out.read_text()
 
 
 def test_main_removes_a_stale_report(tmp_path, case, capsys):
@@ -293,7 +307,7 @@ def test_main_removes_a_stale_report(tmp_path, case, capsys):
 
 
 def test_committed_views_pass(tmp_path, capsys):
-    libs = sorted((ROOT / "views" / "lib").glob("kadelo_*.lib"))
+    libs = codeorder.ci_libraries(ROOT / "views" / "lib")
     assert len(libs) == 6
     out = tmp_path / "codeorder.md"
     assert codeorder.main(["--lib", *map(str, libs), "--verilog", "views/verilog/DLYP_X1.v", "--out", str(out)]) == 0

@@ -3,7 +3,7 @@ import shutil
 import pytest
 from liberty.parser import parse_liberty
 
-from kadelo import BuildError, datasheet
+from kadelo import BuildError, datasheet, pulsereport
 
 ROOT = datasheet.ROOT
 VIEWS_LIB = ROOT / "views" / "lib"
@@ -19,8 +19,9 @@ def liberty_ps(corner, when, kind):
     return timing.get_group(kind).get_array("values")[3][3] * 1000
 
 
-def row_of(text, corner):
-    [line] = [line for line in text.splitlines() if line.startswith(f"| {corner} |")]
+def row_of(text, corner, section="## Delay"):
+    part = text.split(section)[1].split("\n## ")[0]
+    [line] = [line for line in part.splitlines() if line.startswith(f"| {corner} |")]
     return [cell.strip() for cell in line.strip("|").split("|")]
 
 
@@ -32,7 +33,8 @@ def text():
 def test_first_line(text):
     first = text.splitlines()[0]
     assert first.startswith("Written by `make datasheets` (python -m kadelo.datasheet DLYP_X1) from ")
-    assert first.endswith("views/lef/DLYP_X1.lef; rebuilt, not edited.")
+    assert first.endswith("views/lef/DLYP_X1.lef, with the pulse bench's data rates from reports/pulse.md; "
+                          "rebuilt, not edited.")
     assert first.count("views/lib/kadelo_") == 6
 
 
@@ -59,6 +61,27 @@ def test_pins_and_size(text):
     assert f"| A | input | {capacitance:.2f} | data input |" in text
     assert "| Y | output | | Y = !A, delayed by the code |" in text
     assert "6.24 um wide and 5.46 um tall, 13 sites of 0.48 um, with an area of 34.07 um2" in text
+
+
+def test_data_rates_equal_the_pulse_report(text):
+    rates = pulsereport.read_rates(ROOT / "reports" / "pulse.md")
+    assert len(rates) == 20
+    for corner, (rate, codes) in rates.items():
+        assert row_of(text, corner, "## Data rate") == [corner, pulsereport.format_rate(rate), ", ".join(codes) or "none"]
+    assert row_of(text, "ss_1p08V_27C", "## Data rate")[2] == "none"
+
+
+def test_a_missing_pulse_report_fails(tmp_path):
+    with pytest.raises(BuildError, match="the pulse bench report can't be read"):
+        datasheet.page("DLYP_X1", VIEWS_LIB, VIEWS_LEF, tmp_path / "pulse.md")
+
+
+def test_a_pulse_report_with_a_garbled_rate_fails(tmp_path):
+    path = tmp_path / "pulse.md"
+    text = (ROOT / "reports" / "pulse.md").read_text()
+    path.write_text(text.replace("| 7.73 |", "| 7.7.3 |"))
+    with pytest.raises(BuildError, match="the rate of tt_1p20V_27C is not a number"):
+        datasheet.page("DLYP_X1", VIEWS_LIB, VIEWS_LEF, path)
 
 
 def test_reference_figures(text):

@@ -28,7 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/kadelo.toml` is sig
 | LEF | `kadelo/lef.py` from the GDS and the CDL | `build/lef/CELL.lef`, `build/lef/kadelo_site.lef` | `views/lef/` |
 | Liberty | `kadelo/characterise.py` and `kadelo/liberty.py` from the netlists of `signoff extract` | `build/lib/kadelo_CORNER.lib` | `views/lib/` |
 | Verilog | `kadelo/verilog.py` from the typical Liberty | `build/verilog/CELL.v` | `views/verilog/` |
-| Datasheet | `kadelo/datasheet.py` from the Liberty files and the LEF (DLYP_X1 only so far) | `build/datasheets/CELL.md` | `doc/datasheets/` |
+| Datasheet | `kadelo/datasheet.py` from the Liberty files, the LEF and the pulse bench's data rates in reports/pulse.md (DLYP_X1 only so far) | `build/datasheets/CELL.md` | `doc/datasheets/` |
 
 Signoff judges the views in `build/`, and its `rebuilt` check holds the committed copies equal to them. After a change, `make views` copies the built views over the committed ones.
 
@@ -65,6 +65,29 @@ Three planted faults prove the checks. dlyp_a_b1_swap trades A and B1 in DLYP_X1
 The `inverter` bench (benches/inverter.sp) sweeps INV_X1's input and prints the switching threshold as a share of VDD (`vm_ratio`, row inv_threshold, 0.45 to 0.55).
 
 `make kit-comparison` sets INV_X1 and NAND2_X1 beside the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the typical corner, in area, delay and slew at the kit's table points, input capacitance and leakage (reports/kit_comparison.md). It runs ngspice itself at one point of each kind of figure that signoff does not simulate again, and fails when a figure strays from its second simulation.
+
+## Pre-emphasis pulses
+
+The `pulse` bench (benches/pulse.sp) runs the block's pre-emphasis path on the extracted cells: the study's INV_X2 drives din into three DLYP_X1 stages, NAND2_X2 and NOR2_X2 compare din with the chain's output, and each gate drives its 20 fF port through a BUF_X2, with the same wire loads as the `dlyp_codes` bench. din rises and falls once on its own, and then carries a one-UI high bit (010) and a one-UI low bit (101) at 6 Gb/s. For each code the bench measures the width of the rise_n pulse after the rising din and of the fall pulse after the falling one, at half of VDD (a pulse that never crosses half of VDD is 0 ps wide), and the peak of each pulse of both bits as a share of VDD. The bit's first edge fires the first pulse, and its end fires the second one a unit interval later.
+
+| Figure | Meaning | Rows |
+| --- | --- | --- |
+| `width_min_ps` | narrowest pulse over the four codes and both ports | pulse_width, at least 20 ps |
+| `width_fastest_max_ps` | wider of the two code-11 pulses | pulse_width_fastest, and pulse_width_fastest_not_ss at the tt corners, at most 167 ps |
+| `width_max_ps` | widest pulse over the four codes | pulse_width_max, at most 167 ps, stretch |
+| `peak_min_ratio` | lowest peak of both pulses of both bits, at every code | pulse_amplitude, and pulse_amplitude_not_ss at the tt corners, at least 0.90 |
+| `first_peak_min_ratio` | lowest peak of each bit's first pulse, at every code | pulse_first_peak, at least 0.90 at every corner |
+| `wire_excess_ff` | largest excess of a routed net's wire capacitance over the bench's load | pulse_wire_load, at most 0 fF |
+
+At ss 1.08 V the path is too slow for one 6 Gb/s unit interval (design review, third round), so the locked rows pulse_width_fastest and pulse_amplitude stay in signoff/pending with the ss figures. Signoff keeps one pending entry for a row over all its corners, so the project rows pulse_width_fastest_not_ss, pulse_amplitude_not_ss and pulse_first_peak hold the same limits where the path meets them, and they are never pending. The planted fault nor2_pmos_half draws NOR2_X2's PMOS stack at half width, and the row pulse_amplitude_not_ss must fail it at tt.
+
+The bench's post script (kadelo/wireload.py) reads the routed block's SPEF, which `make block` writes with OpenRCX and the PDK's maximum deck, and compares the capacitance of din (din_b in the block), y1, y2, y3, rise_g, fall_g, rise_n and fall with the bench's `Cw_` capacitors. It stops when a net is missing. doc/block.rst gives the routed loads and a second extraction of y3 with Magic.
+
+`make pulse-report` runs the bench with `signoff sim` at the six CI corners and the fourteen of `make corners`, and writes reports/pulse.md: the wider pulse of each code, the lowest peaks, the highest data rate at which the code-11 pulse fits one unit interval, and the codes that serve 6 Gb/s, at every corner. The report stops when a figure strays from the path study's extracted run (reports/pulse_path.md) at a shared corner by more than 0.5 ps or 0.005 of VDD, and in its committed run every width agrees to 0.05 ps and every peak to 0.0005 of VDD at all ten study corners, the rounding of the study's tables. The DLYP_X1 datasheet takes its data rates from this report, and a unit test fails when an input of the report has changed since it was written.
+
+## Corners
+
+CI characterises and signs off the six tt and ss corners of signoff/kadelo.limits.toml. `make corners` characterises the other fourteen of signoff/kadelo_corners.limits.toml (ff 1.32 V, sf and fs 1.20 V at -40, 27, 125 and 150 C, and tt 1.20 V and ss 1.08 V at 150 C) into build/lib, and runs `signoff run signoff/kadelo_corners.toml`, a second configuration with the same cells, benches and project rows, whose `[[rebuilt]]` holds the committed Liberty files of those corners in views/lib. It writes build/reports/corners.md from the run (kadelo/corners.py), which is committed as reports/corners.md. It takes far longer than CI, so neither `make test` nor CI runs it. A release needs SIGNOFF PASS from it on the release's own sources.
 
 ## Cells
 

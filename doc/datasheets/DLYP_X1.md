@@ -1,4 +1,4 @@
-Written by `make datasheets` (python -m kadelo.datasheet DLYP_X1) from build/lib/kadelo_tt_1p20V_m40C.lib, build/lib/kadelo_tt_1p20V_27C.lib, build/lib/kadelo_tt_1p20V_125C.lib, build/lib/kadelo_ss_1p08V_m40C.lib, build/lib/kadelo_ss_1p08V_27C.lib, build/lib/kadelo_ss_1p08V_125C.lib and build/lef/DLYP_X1.lef; rebuilt, not edited.
+Written by `make datasheets` (python -m kadelo.datasheet DLYP_X1) from build/lib/kadelo_tt_1p20V_m40C.lib, build/lib/kadelo_tt_1p20V_27C.lib, build/lib/kadelo_tt_1p20V_125C.lib, build/lib/kadelo_ss_1p08V_m40C.lib, build/lib/kadelo_ss_1p08V_27C.lib, build/lib/kadelo_ss_1p08V_125C.lib and build/lef/DLYP_X1.lef, with the pulse bench's data rates from reports/pulse.md; rebuilt, not edited.
 
 # DLYP_X1
 
@@ -27,6 +27,33 @@ The table gives the cell_rise and cell_fall from A to Y of each code in ps, at 0
 | ss_1p08V_m40C | 89.8 | 81.1 | 77.3 | 75.2 | 85.0 | 75.2 | 72.0 | 70.4 | 1.64 (fall, 10 > 11) |
 | ss_1p08V_27C | 89.8 | 80.7 | 76.8 | 74.7 | 82.5 | 72.9 | 69.7 | 68.1 | 1.61 (fall, 10 > 11) |
 | ss_1p08V_125C | 86.5 | 77.1 | 73.2 | 71.2 | 80.9 | 71.0 | 67.7 | 65.9 | 1.73 (fall, 10 > 11) |
+
+## Data rate
+
+In the block's pre-emphasis path, three DLYP_X1 stages feed the NAND2_X2 and NOR2_X2 pulse gates, whose BUF_X2 buffers drive 20 fF each, and each pulse lasts about as long as the whole chain. The table gives the highest data rate at which the code-11 pulse still fits one unit interval, and the codes whose two pulses both fit one unit interval at 6 Gb/s, from the pulse bench's run at every corner.
+
+| Corner | Highest rate, code 11 (Gb/s) | Codes within one UI at 6 Gb/s |
+| --- | ---: | --- |
+| tt_1p20V_m40C | 7.94 | 11, 10, 01 |
+| tt_1p20V_27C | 7.73 | 11, 10, 01 |
+| tt_1p20V_125C | 7.51 | 11, 10, 01 |
+| ss_1p08V_m40C | 4.85 | none |
+| ss_1p08V_27C | 4.80 | none |
+| ss_1p08V_125C | 4.84 | none |
+| ff_1p32V_m40C | 11.88 | 11, 10, 01, 00 |
+| ff_1p32V_27C | 11.41 | 11, 10, 01, 00 |
+| ff_1p32V_125C | 10.81 | 11, 10, 01, 00 |
+| ff_1p32V_150C | 10.68 | 11, 10, 01, 00 |
+| sf_1p20V_m40C | 7.96 | 11, 10, 01 |
+| sf_1p20V_27C | 7.82 | 11, 10, 01 |
+| sf_1p20V_125C | 7.52 | 11, 10, 01 |
+| sf_1p20V_150C | 7.45 | 11, 10, 01 |
+| fs_1p20V_m40C | 7.64 | 11, 10, 01 |
+| fs_1p20V_27C | 7.40 | 11, 10, 01 |
+| fs_1p20V_125C | 7.16 | 11, 10, 01 |
+| fs_1p20V_150C | 7.13 | 11, 10, 01 |
+| tt_1p20V_150C | 7.47 | 11, 10, 01 |
+| ss_1p08V_150C | 4.87 | none |
 
 The reference paper (Fu et al., "Monolithic Low-Power 6-Gb/s Optical Transmitter for a Silicon HBT-Based Carrier Injection Electroabsorption Modulator") gives these figures for its own delay cell and pulses.
 

@@ -1,6 +1,7 @@
 """Datasheet page of DLYP_X1 from the Liberty files of the six CI corners and its LEF."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -178,7 +179,9 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, out)
     print(f"datasheet: wrote {codeorder.shown(out)}")
     return 0
 

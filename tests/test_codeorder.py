@@ -317,3 +317,13 @@ def test_committed_views_pass(tmp_path, capsys):
     rows = [line for line in out.read_text().splitlines() if line.startswith("| views/lib/")]
     assert len(rows) == 6
     assert "The Verilog model views/verilog/DLYP_X1.v gives each of the four codes" in out.read_text()
+
+
+def test_committed_corner_views_pass(tmp_path, capsys):
+    """The fourteen Liberty files of make corners, beside the typical one that the Verilog model follows."""
+    corners = codeorder.characterise.corners(ROOT / "signoff" / "kadelo_corners.limits.toml")
+    libs = [ROOT / "views" / "lib" / f"kadelo_{corner.name}.lib" for corner in corners]
+    libs.append(ROOT / "views" / "lib" / "kadelo_tt_1p20V_27C.lib")
+    out = tmp_path / "codeorder.md"
+    assert codeorder.main(["--lib", *map(str, libs), "--verilog", "views/verilog/DLYP_X1.v", "--out", str(out)]) == 0
+    assert capsys.readouterr().out.startswith("codeorder: 15 Liberty files in code order, least step ")

@@ -170,3 +170,5 @@ def test_main(tmp_path, capsys):
     lib, lef = copy_views(tmp_path, skip="DLYP_X1.lef")
     assert datasheet.main(["DLYP_X1", "--lib-dir", str(lib), "--lef-dir", str(lef), "--out", str(out)]) == 1
     assert "datasheet: DLYP_X1: no LEF at" in capsys.readouterr().err
+    assert out.read_text() == datasheet.page("DLYP_X1", VIEWS_LIB, VIEWS_LEF)
+    assert not out.with_name("DLYP_X1.md.partial").exists()

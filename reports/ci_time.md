@@ -1,26 +1,26 @@
 # CI time
 
-One run of `.ci/run` on a clean clone of commit 9c657ef, with an empty HOME, CI=true and a copy of the shared lock beside it, under `taskset -c 0,1` (two cores) on an 8-core machine. The step times are the ones `.ci/run` prints, and the whole run was timed from outside as one process.
+One run of `.ci/run` on a clean clone of commit 2916dcc, with an empty HOME, CI=true and a copy of the shared lock beside it, under `taskset -c 0,1` (two cores) on an 8-core machine. The step times are the ones `.ci/run` prints, and the whole run was timed from outside as one process. The other six cores ran short unit tests and one timing of the pulse bench during the run.
 
-| Step | Two cores (s) | Share | At 741cc72 (s) |
+| Step | Two cores (s) | Share | At 9c657ef (s) |
 | --- | --- | --- | --- |
 | install (apt, nothing new to fetch) | 3 | 0 % | 3 |
-| environments (two virtual environments from PyPI) | 41 | 1 % | 39 |
-| views (CDL, GDS, LEF of ten cells) | 16 | 1 % | 16 |
-| characterisation (extraction, 132 ngspice runs, Liberty at six corners, Verilog) | 930 | 31 % | 620 |
-| block (platform assembly, then the flow from Yosys to the merged GDS) | 56 | 2 % | |
-| unit tests (721, some of them with ngspice or KLayout runs) | 228 | 8 % | 162 |
-| template probe (one run of the kit's DRC over 31 probe cells) | 36 | 1 % | 27 |
-| ring LVS (the kit's LVS deck on ten cells) | 45 | 2 % | 34 |
-| rule deck (`make rings`, rules/rings.drc over 1210 arrangements and the routed block) | 18 | 1 % | 11 |
-| `make test` (code order check, kit comparison, datasheet, block report, then the signoff run with its benches and six faults) | 1611 | 54 % | 1359 |
-| whole run | 2984 | | 2271 |
+| environments (two virtual environments from PyPI) | 32 | 1 % | 41 |
+| views (CDL, GDS, LEF of ten cells) | 10 | 0 % | 16 |
+| characterisation (extraction, 132 ngspice runs, Liberty at six corners, Verilog) | 562 | 24 % | 930 |
+| block (platform assembly, the flow from Yosys to the merged GDS, OpenRCX) | 46 | 2 % | 56 |
+| unit tests (847, some of them with ngspice, KLayout or Magic runs) | 195 | 8 % | 228 |
+| template probe (one run of the kit's DRC over 31 probe cells) | 34 | 1 % | 36 |
+| ring LVS (the kit's LVS deck on ten cells) | 34 | 1 % | 45 |
+| rule deck (`make rings`, rules/rings.drc over 1210 arrangements and the routed block) | 15 | 1 % | 18 |
+| `make test` (code order check, kit comparison, datasheet, block report, then the signoff run with its benches and seven faults) | 1409 | 60 % | 1611 |
+| whole run | 2340 | | 2984 |
 
-The characterisation, the probe and the ring LVS ran the same jobs as at 741cc72, and each took 30 to 50 % longer, so the machine ran slower in this run than in that one. The block's own share is small beside that. `make block` took 56 s in CI, and three runs of the flow alone (`make block` after removing 6_final.odb, under `farm-bench -n 3 --warmup 0 --pin 0,1`) took 51.5, 52.6 and 54.1 s of wall time, with the platform already assembled. Inside the signoff run, the `routed` check (the kit's DRC and LVS on the routed GDS) took 58 s beside the other checks, and the rule deck's extra run on the block takes a few seconds. Against the 6 minutes that the section "CI budget" of the Kadelo architecture gives the block, the flow and its checks take about 2.
+The characterisation, the probe and the ring LVS ran the same jobs as at 9c657ef and took 25 to 40 % less time, so the machine ran faster in this run than in that one, and about as fast as at 741cc72 (620 s of characterisation). The whole run took 39 of the 60 minutes allowed. On a machine as slow as the one of the 9c657ef run, with every step but `make test` at its time there and `make test` scaled by the ratio of the arcs check (763 against 587 s), it would take about 53 minutes. Scaled as a whole by the characterisation's ratio (930 against 562 s), it would take 65, so the cuts of the section "CI budget" of the Kadelo architecture are still needed before step 3 adds its searches.
 
-In the signoff run the checks run side by side, and signoff gives each its own wall time: faults 833 s, arcs 763 s, spec 753 s and logic 326 s, against 759, 590, 582 and 276 s at 741cc72. The whole run took 50 of the 60 minutes allowed. The faults share is the largest, because dlyp_b0_finger_liberty characterises the whole patched library again at all six corners, and the same section asks that a fault rebuild only the cell that its patch touches. This fault does not yet, so that is the first cut to take when a share outgrows its budget.
+In the signoff run the checks run side by side, and signoff gives each its own wall time: faults 811 s, arcs 587 s, spec 581 s and logic 240 s, against 833, 763, 753 and 326 s at 9c657ef. The spec check now holds the `pulse` bench, one ngspice run for each corner with the four codes in turn. Its run at ss 1.08 V 27 C took a median of 36.2 s of wall time on one pinned core (three runs under `farm-bench -n 3 --warmup 0 --pin 0`, 32.4 to 36.6 s), so its six runs and the three of the fault nor2_pmos_half at the tt corners take about 330 s of one core. The faults share is still the largest, because dlyp_b0_finger_liberty characterises the whole patched library again at all six corners.
 
-Against the same section's budget for the library of step 3, extraction and characterisation take 15.5 of 11 minutes in this run (10.3 at 741cc72), unit tests, template probe, ring LVS and rule deck 5.5 of 4 (3.9), the block 1 of 6, and the signoff step 26.9 of 24 (22.7). DFFR_X1's arcs and constraint searches (7 minutes) are not in CI yet. Three shares lie past their budgets in this run, and none did at 741cc72, so signoff/pending carries them until a run on two cores is inside again. The section's order of cuts applies: first the fault rebuild of dlyp_b0_finger_liberty down to DLYP_X1 alone, then smaller tables and fewer mismatch samples, and no corner leaves CI.
+Against the same section's budget for the library of step 3, extraction and characterisation take 9.4 of 12 minutes in this run, unit tests, template probe, ring LVS and rule deck 4.6 of 5.5, the block 0.8 of 2, and the signoff step 23.5 of 24. Every share is inside its budget in this run. DFFR_X1's arcs and constraint searches (7 minutes) are not in CI yet.
 
 ## Characterisation
 

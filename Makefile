@@ -182,9 +182,9 @@ pulse-path: $(HDL21_VENV)/.installed $(PATH_CELLS:%=build/gds/%.gds) $(PATH_CELL
 
 # the pulse bench at the six CI corners and the fourteen of make corners, through signoff sim,
 # against the path study's extracted run; the datasheet takes its data rates from the report,
-# and a unit test holds the report to its inputs, so neither make test nor CI runs it
-# signoff sim exits 1 when a row is missed, as pulse_width_fastest is at ss, and the report
-# itself stops on any run that printed no figures
+# and a unit test holds the report to its inputs, so neither make test nor CI runs it.
+# signoff sim exits 1 when a row is missed, as pulse_width_fastest is at ss, so that exit is
+# let through, and the report stops on any run that printed no figures.
 pulse-report: cdl gds lef bench-cells block
 	rm -rf build/signoff/kadelo.sim.pulse build/signoff/kadelo_corners.sim.pulse
 	signoff sim signoff/kadelo.toml pulse --samples 0 || test $$? -eq 1

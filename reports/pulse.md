@@ -5,7 +5,7 @@ Written by kadelo/pulsereport.py (make pulse-report) from the run.log of each co
 | Input | SHA-256, first 16 digits |
 | --- | --- |
 | benches/pulse.sp | e9b7528030cfefaf |
-| signoff/kadelo.toml | 6c54adfcacce3f57 |
+| signoff/kadelo.toml | 22a6ed4c15b59a2b |
 | signoff/kadelo_corners.toml | 31e64c8a27cab5c0 |
 | signoff/kadelo.limits.toml | 4d24e2544e7253ea |
 | signoff/kadelo_corners.limits.toml | 89820c461bc3810d |
